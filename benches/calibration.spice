@@ -1,0 +1,45 @@
+* ORADET calibration bench
+.include $ROOT/benches/package.spice
+.include $ROOT/benches/oradet_ctrl_cosim.spice
+.include $ROOT/spice/oradet_core.spice
+.include $ROOT/spice/oradet_analog.spice
+.include $ROOT/benches/system.spice
+
+.param tper = {1/620e6}
+
+* quiet supply with the DC load of the package
+Vs vsrc 0 pwl(0 0 5n {vdd})
+Vref vdd_ref 0 {vdd}
+Vclk clk_src 0 pulse(0 {vdd} 2n 50p 50p {tper/2-50p} {tper})
+Vrst rst_src 0 pwl(0 0 10n 0 10.05n {vdd})
+Vden den_src 0 {vdd}
+Vsen sen_src 0 {vdd}
+Vslp slp_src 0 0
+
+X1 vsrc VDD VDDV VSSV clk_src rst_src den_src sen_src slp_src decision damp done oradet_system
+
+* KLU is about a fifth faster than the default solver on this netlist
+.option klu
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(x1.rst_n) v(done) v(decision) v(x1.trim0) v(x1.trim1) v(x1.trim2) v(x1.trim3) @r.x1.xana.rwsns[i] v(vdd_ref)
+tran 10p 640n 0 40p
+let rst_n = v(x1.rst_n)
+let done = v(done)
+let decision = v(decision)
+let trim0 = v(x1.trim0)
+let trim1 = v(x1.trim1)
+let trim2 = v(x1.trim2)
+let trim3 = v(x1.trim3)
+let isns = @r.x1.xana.rwsns[i]
+wrdata calibration.txt rst_n done decision trim0 trim1 trim2 trim3 isns
+let vddval = v(vdd_ref)[0]
+let tper = 1/620e6
+echo "vdd $&vddval" > marks.txt
+echo "period $&tper" >> marks.txt
+echo "cycles_after 200" >> marks.txt
+.endc
+.end

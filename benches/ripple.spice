@@ -1,0 +1,39 @@
+* ORADET supply ripple bench
+.include $ROOT/benches/package.spice
+.include $ROOT/benches/oradet_ctrl_cosim.spice
+.include $ROOT/spice/oradet_core.spice
+.include $ROOT/spice/oradet_analog.spice
+.include $ROOT/benches/system.spice
+
+.param tper = {1/620e6}
+
+* 30 mV p-p at 4 MHz on the source once calibration is done
+Vs vsrc 0 pwl(0 0 5n {vdd})
+Vrip vrip vsrc sin(0 15m 4e6 300n)
+Vref vdd_ref 0 {vdd}
+Vclk clk_src 0 pulse(0 {vdd} 2n 50p 50p {tper/2-50p} {tper})
+Vrst rst_src 0 pwl(0 0 10n 0 10.05n {vdd})
+Vden den_src 0 {vdd}
+Vsen sen_src 0 {vdd}
+Vslp slp_src 0 0
+
+X1 vrip VDD VDDV VSSV clk_src rst_src den_src sen_src slp_src decision damp done oradet_system
+
+* KLU is about a fifth faster than the default solver on this netlist
+.option klu
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(decision) v(done) v(vdd_ref)
+tran 10p 625n 0 40p
+let decision = v(decision)
+wrdata ripple.txt decision
+meas tran t_done when v(done)=0.9 rise=1
+let vddval = v(vdd_ref)[0]
+echo "vdd $&vddval" > marks.txt
+echo "from 300e-9" >> marks.txt
+echo "to 622.6e-9" >> marks.txt
+.endc
+.end

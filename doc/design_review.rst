@@ -1,0 +1,173 @@
+Design review
+=============
+
+The plan was reviewed by reading and hand calculation before the circuits
+were designed, and reviewed again before the first whole-circuit run. Each
+row keeps the failing case, its severity, the fix taken (or the reason for
+none) and the test or run that covers it. A row whose test is not built yet
+says so, and its item stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The rising and falling waves use different halves of the line devices,
+       so the two samplers have independent offsets. With one shared latch the
+       search nulled one polarity while DAMP followed both.
+     - blocker
+     - Each StrongARM has its own latch and ``decision`` is their OR for the
+       driver and the search. Each sampler takes its clock and its input from
+       the same buffer stage of the two lines, against a mid-rail reference.
+     - trip bench: ``vsw_rise_mv`` and ``vsw_fall_mv``. The 30-seed run on
+       both polarities (trim_model) and the ripple rerun on the worst seed are
+       not built yet.
+   * - R2
+     - Releasing every segment at once draws about 45 pC of gate charge from
+       the tank, and the 63 mV rebound restarts DAMP.
+     - blocker
+     - Turn-off stays fast for all seven. Turn-on is one segment at a time
+       from ``oradet_ctrl``, each gate on a 5 to 10 ns ramp from long-channel
+       devices.
+     - kick bench (``pulses_after_kick``, ``rebound_mv``) and the driver block
+       bench. The off edge still puts 15 pC on the virtual rails at tt against
+       the 4 pC budget; see ``doc/failures.md``.
+   * - R3
+     - Each DAMP edge moves the rail by the load current times 2.8 ohm, and
+       the loop locks into a 155 MHz oscillation above about 19 mA of load.
+     - blocker
+     - Per-segment hold latches and a release sequence of 16 quiet cycles,
+       then one segment every 16 cycles.
+     - resonance bench: ``pulses_after_stop``. The 40 mA step and the load
+       sweep are not built yet.
+   * - R4
+     - The step bypass switch dumped charge onto the CDL node in the cycle
+       that DAMP was armed, so DAMP fired on a quiet supply.
+     - serious
+     - The step is in the VDL path, and ``arm`` rises 8 cycles after
+       ``step_on``.
+     - calibration bench: ``pulses_after_done`` (row ``quiet_after_done``).
+   * - R5
+     - Leaving sleep closed all segments at once into a drained decap, which
+       pulled VDD to about 0.4 V.
+     - blocker
+     - Static gates ramp on through poly (about 40 ns), the dynamic segments
+       wait 64 cycles and then follow the release sequence, trim and ``done``
+       are kept.
+     - driver block bench (wake from sleep) and the Icarus bench of
+       ``oradet_ctrl``. The whole-circuit sleep and wake run is not built yet.
+   * - R6
+     - With the step on the CDL side, the 20 mV became a difference of two MOS
+       resistors fixed at the calibration temperature.
+     - serious
+     - The res_high_po step is in the VDL path, bypassed during the search.
+     - Temperature-drift make target, not built yet.
+   * - R7
+     - A rising overshoot cannot measure a pre-trim offset below -20 mV, and
+       whole-circuit runs per seed cost too much CPU time.
+     - serious
+     - The core brings out ``vin_cdl`` and ``vin_vdl``. Thresholds come from a
+       slow ramp of ``vin_vdl`` on the core alone, signed and per polarity.
+     - planted bench: a -25 mV offset reads -25 mV within 2 mV (row
+       ``planted_offset``).
+   * - R8
+     - The Vsw error stack did not close (search residue, slow CDL settling,
+       I x R_step over supply and temperature).
+     - serious
+     - The step is sized for a centred error, and the poly temperature
+       coefficient is carried in the budget.
+     - trip bench at every corner. The crossing runs are not built yet.
+   * - R9
+     - Each VDL wave draws charge from the small VDL capacitor, and the droop
+       it leaves is a corner-dependent systematic offset.
+     - serious
+     - R_VDL carries a 20 pF bypass to the rail, so at wave frequencies the
+       VDL supply sees only the step resistor and a 1 pF capacitor. Both
+       filtered supplies carry matched poly sinks, so most of I is set by
+       poly.
+     - trip bench: ``offset_pre_mv`` at every corner. The end-code flag of
+       trim_model is not built yet.
+   * - R10
+     - The trim spanned R_CDL by a factor of three, so the CDL corner moved
+       from 9 to 28 MHz with the code.
+     - serious
+     - R_CDL has a fixed part, and the trim sections change it from about
+       800 to 1400 ohm into 16 pF.
+     - A filter block bench at codes 0, 8 and 15 is not built yet.
+   * - R11
+     - The model ran its own search, so a code boundary moved its Vsw by a
+       whole LSB against the transistors.
+     - serious
+     - The model will be compared at the transistors' trim code.
+     - model bench, not built yet.
+   * - R12
+     - 620 MHz is four times 155 MHz, so excitation phases reduce to two
+       sampling phases.
+     - minor
+     - Resonance runs at two phases half a sampling interval apart, latency at
+       eight phases 0.1 ns apart. The worse is reported.
+     - resonance and latency benches.
+   * - R13
+     - The latency chain left out the VDL filter lag and the path skew.
+     - minor
+     - Both terms are in the budget.
+     - latency bench at ss_cold.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A second burst during the release finds ``arm`` low, so the returned
+       segments stay on until the last release, which the burst itself
+       blocks.
+     - blocker
+     - ``arm`` drops on a decision only while every segment is held off and
+       returns with the first release pulse. The hold latches are
+       set-dominant, so a decision during the release switches all seven off
+       again and restarts the quiet wait.
+     - Icarus bench of ``oradet_ctrl`` (decision in mid-release, arm high
+       during the release), row ``ctrl_cases``.
+   * - S2
+     - A search during sleep reads the forced-low decision as "not ahead" and
+       stores code 15, which leaves the domain damped after wake.
+     - blocker
+     - The search runs only while awake and after the wake wait. Sleep before
+       ``done`` discards the search, which restarts after wake.
+     - Icarus bench (reset released in sleep, sleep during the search), row
+       ``ctrl_cases``.
+   * - S3
+     - A decision pulse shorter than a clock period can set the hold latches
+       without the synchroniser seeing it, so the segments are never
+       released.
+     - serious
+     - ``damp`` goes to ``oradet_ctrl`` through its own synchroniser and
+       starts the quiet wait and release sequence whenever it is high.
+     - Icarus bench (short damp pulse with no decision seen), row
+       ``ctrl_cases``. The driver bench shows a 0.5 ns decision sets the
+       latches.
+   * - S4
+     - With unequal rise and fall thresholds, a small overshoot trips one
+       sampler only, which samples once per clock period. The budget becomes
+       4.4 ns against 4 ns, and eight phases 0.1 ns apart cover less than half
+       the period.
+     - serious
+     - Still open. A latency sweep over the whole clock period with a 3-sigma
+       rise/fall offset applied is not built yet.
+     - listed in ``signoff/pending`` as ``latency_full_period``.

@@ -11,7 +11,7 @@
 Vrail rail 0 {v0}
 Rsup rail vsup 0.5
 Rc rail vin_cdl 0.5
-Vv vv 0 pwl(0 {v0-0.045} 60n {v0-0.045} 240n {v0+0.045})
+Vv vv 0 pwl(0 {v0-0.08} 60n {v0-0.08} 240n {v0+0.04})
 Vplant vin_vdl_p vv {plant}
 Rv vin_vdl_p vin_vdl 0.5
 

@@ -25,8 +25,9 @@ First review
        search nulled one polarity while DAMP followed both.
      - blocker
      - Each StrongARM has its own latch and ``decision`` is their OR for the
-       driver and the search. Each sampler takes its clock and its input from
-       the same buffer stage of the two lines, against a mid-rail reference.
+       driver and the search. Each sampler takes its clock and its data from
+       the same buffer stage of the two lines, the data split into a
+       complementary pair of equal delay.
      - trip bench: ``vsw_rise_mv`` and ``vsw_fall_mv``. The 30-seed run on
        both polarities (trim_model) and the ripple rerun on the worst seed are
        not built yet.

@@ -43,10 +43,39 @@ and falling-edge samplers.
 
 Figures are from `signoff run signoff/oradet.toml` on the schematic
 (transistors, with estimated wire loads; no block is drawn yet), run on
-2026-12-23. The limits are the specification's. Rows that miss are listed in
+2026-12-23. The binding limits are the specification's. The rows on the
+planted offset, the quiet cycles after done, the kick, the driver and the
+control cases are the project's own. Rows that miss are listed in
 `signoff/pending` with their reasons.
 
-RESULTS_TABLE
+| row | figure | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|---|
+| damping, main_function_typical | resonance.reduction_pct (%) | at least 20 | 62.3 | 36.0 | 60.2 | met |
+| (reference) | resonance.pp_adaptive_mv / pp_forced_mv | | 92.9 / 246.1 | 141.7 / 221.4 | 101.5 / 255.0 | |
+| loop_stability | resonance.pulses_after_stop | at most 0 | 0 | 0 | 0 | met |
+| vsw | trip.vsw_error_mv | -8 to 8 | -0.4 | 3.4 | 1.2 | met on the schematic; the row asks for the extracted sensor |
+| (per polarity) | trip.vsw_rise_mv / vsw_fall_mv | | 19.6 / 28.6 | 23.4 / 27.7 | 21.2 / 33.2 | |
+| offset_pre | trip.offset_pre_mv | reported | -5.0 | 6.9 | -19.8 | |
+| latency | latency.latency_ns | at most 4 (ss_cold) | | 9.61 | | missed, pending |
+| ripple | ripple.damp_pulses | at most 0 | 0 | 0 | 0 | met |
+| calibration | calibration.cal_cycles | at most 176 | 169.1 | 169.2 | 169.1 | met |
+| (trim code) | calibration.trim_code | | 6 | 3 | 1 | |
+| sensor_current | calibration.sensor_ma (mA) | at most 1.0 (tt) | 0.28 | | | met |
+| quiet_after_done | calibration.pulses_after_done | at most 0 | 0 | 0 | 0 | met |
+| planted_offset | planted.planted_offset_mv | -27 to -23 | -24.8 | -25.7 | -24.8 | met |
+| kick_quiet, kick_rebound | kick.pulses_after_kick, rebound_mv | 0, at most 8 mV | 0, 0.92 | 0, 0.53 | 0, 1.24 | met |
+| driver_off | driver.off_ns | at most 0.9 | 0.46 | 0.61 | 0.41 | met |
+| release_charge | driver.q_on_pc (pC) | at most 4 | 2.15 | 1.57 | 2.77 | met |
+| off_edge_charge | driver.q_off_pc (pC) | at most 4 | 15.0 | 11.1 | 19.3 | missed, pending |
+| ctrl_cases | ctrl_rtl.failures (Icarus) | at most 0 | 0 | | | met |
+| vsw_3sigma, model_trip | trim_model, model | | | | | not built, pending |
+| logic_bench, logic_reset | logic | | | | | not built, pending |
+| flow_setup, flow_hold, flow_drc | flow | | | | | not built, pending |
+
+The sensor draws 0.28 mA at tt (calibration bench, schematic), inside the
+0.6 mA budget. The stretch rows (30% reduction, 6 mV 3-sigma error) are
+printed by the same run and gate nothing. The reduction meets 30% at every
+corner, and the 6 mV row waits for the model.
 
 ## Blocks
 
@@ -86,7 +115,7 @@ After reset release, `oradet_ctrl` holds every segment on and runs a binary
 search on the 4-bit R_CDL trim, 40 cycles a step, with the step bypassed. A
 higher code makes the CDL slower, and the search keeps the largest code at
 which the VDL is not ahead. It then switches R_step into the VDL path, waits 8
-cycles and raises `arm` and `done`, 170 cycles after reset. The search runs
+cycles and raises `arm` and `done`, about 169 cycles after reset release. The search runs
 only while the domain is awake.
 
 A decision while armed sets the hold latches of all seven dynamic segments at
@@ -120,8 +149,8 @@ records in `tests/cases/` (written by `tests/make_cases.py`).
 | ctrl_rtl | the Icarus bench of `oradet_ctrl` (`make ctrl-bench`) |
 
 Two planted faults are `[[fault]]` entries with patches in `tests/faults/`:
-a search step one block too long (calibration row) and R_VDL fed from the
-CDL input (planted-offset row).
+a search step one block too long (calibration row) and the step resistor
+drawn at half its width (vsw row).
 
 ## Setting up
 

@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_DIR := build/signoff/oradet.sim.resonance/spec/resonance/tt
 
-.PHONY: all rtl pytest signoff test sim clean ctrl-bench
+.PHONY: all rtl pytest signoff test sim clean ctrl-bench hf-threshold
 
 all: test
 
@@ -40,3 +40,7 @@ ctrl-bench:
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o build/rtl/oradet_ctrl_tb.vvp rtl/oradet_ctrl.sv tests/rtl/oradet_ctrl_tb.sv
 	vvp -n build/rtl/oradet_ctrl_tb.vvp
+
+# Sensor threshold at 155 MHz, core alone at ss_cold (outside CI)
+hf-threshold:
+	signoff sim signoff/oradet.toml hf_threshold --corner ss_cold

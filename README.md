@@ -146,6 +146,8 @@ records in `tests/cases/` (written by `tests/make_cases.py`).
 | latency | ss_cold: calibration, then the burst at eight phases 0.1 ns apart |
 | ripple | calibration, then 4 MHz 30 mV p-p on the supply for 200 cycles |
 | kick | calibration, then one forced DAMP pulse on a quiet rail |
+| hf_threshold | core alone at a fixed code: 155 MHz bursts of 30 to 60 mV, which sampler trips |
+| driver | driver and sleep arrays with the package: off time, on resistance, release charge, wake |
 | ctrl_rtl | the Icarus bench of `oradet_ctrl` (`make ctrl-bench`) |
 
 Two planted faults are `[[fault]]` entries with patches in `tests/faults/`:
@@ -165,6 +167,7 @@ in `signoff/pending`.
 | `make sim` | whole-circuit resonance at tt and the plot `doc/resonance_tt.png` (needs matplotlib) |
 | `make test` | what CI runs: pytest, then `signoff run` on each configuration in `signoff/` |
 | `make ctrl-bench` | the Icarus bench of the control logic |
+| `make hf-threshold` | the 155 MHz threshold bench at ss_cold |
 
 `.ci/run` installs what it uses, runs `make test` and prints the open items.
 

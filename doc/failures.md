@@ -111,3 +111,18 @@ then read a threshold that depended on the trial before. Each latch input now
 goes through a low-threshold inverter, so only a resolved output reaches a
 NOR latch. The ramp up and the ramp down then agree, with a band of about
 10 mV where the decision is high in some cycles and not others.
+
+## Latency at ss_cold, second attempt: the threshold at 155 MHz
+
+To find why the first overshoot is missed, `make hf-threshold` drives the
+core alone at ss_cold (code 3, step in) with 30 ns bursts of a 155 MHz sine
+on both filter inputs. Neither sampler trips at 30, 40 or 50 mV amplitude,
+and both trip at 60 mV (schematic, `benches/hf_threshold.spice`). The
+threshold the same core shows to a slow ramp is 23 mV. At 155 MHz the sensor
+therefore needs about 2.5 times its DC threshold, and the first overshoot of
+the burst (40 mV) stays below it. A scratch deck of the same core, not kept in the
+project, showed the VDL-minus-CDL supply difference following the input with
+a gain of about 0.85 (schematic, ss_cold), so most of the loss is in the
+lines and samplers, not the filters. The next step is to measure
+the line's response to a supply step of a few nanoseconds at ss_cold and to
+shorten the flight. The row stays open.

@@ -40,7 +40,7 @@ Cdec decision 0 8f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vv) v(rail) v(xcore.xa.q_rise) v(xcore.xa.q_fall) v(done) v(trim0) v(trim1) v(trim2) v(trim3)
+save v(vdd_src) v(vv) v(rail) v(xcore.xa.q_rise) v(xcore.xa.q_fall) v(done) v(trim0) v(trim1) v(trim2) v(trim3)
 tran 5p 575n
 let dv = v(vv) - v(rail)
 let q_rise = v(xcore.xa.q_rise)
@@ -52,7 +52,7 @@ meas tran trim0 find v(trim0) at=570n
 meas tran trim1 find v(trim1) at=570n
 meas tran trim2 find v(trim2) at=570n
 meas tran trim3 find v(trim3) at=570n
-let vddval = v(rail)[0] + 0.004
+let vddval = v(vdd_src)[0]
 echo "vdd $&vddval" > marks.txt
 echo "offset_from 60e-9" >> marks.txt
 echo "offset_to 180e-9" >> marks.txt

@@ -40,7 +40,7 @@ First review
        devices.
      - kick bench (``pulses_after_kick``, ``rebound_mv``) and the driver block
        bench. The off edge still puts 15 pC on the virtual rails at tt against
-       the 4 pC budget; see ``doc/failures.md``.
+       the 4 pC budget (driver bench, schematic); see ``doc/failures.md``.
    * - R3
      - Each DAMP edge moves the rail by the load current times 2.8 ohm, and
        the loop locks into a 155 MHz oscillation above about 19 mA of load.

@@ -1,7 +1,9 @@
 # Design failures
 
 Each entry is a failure met while designing, with its cause and the fix.
-Figures are from schematic runs at tt unless the entry says otherwise.
+Figures are from schematic runs at tt unless the entry says otherwise. Where
+an entry names no bench, the figure comes from a scratch deck of the same
+cells made while designing and not kept in the project.
 
 ## Filter resistor with its pins in the wrong order
 
@@ -126,3 +128,31 @@ a gain of about 0.85 (schematic, ss_cold), so most of the loss is in the
 lines and samplers, not the filters. The next step is to measure
 the line's response to a supply step of a few nanoseconds at ss_cold and to
 shorten the flight. The row stays open.
+
+## Co-simulated logic failing at ff_hot
+
+At ff_hot every whole-circuit bench stopped at about 2.1 ns with "time
+reversal in Icarus Shim VPI". ngspice had rejected a time step by 1.7 ps
+after the logic had already advanced, and the logic's time unit was 1 ps,
+so the step back was more than one unit. The logic now uses a 10 ps
+precision, which the clocked design does not notice.
+
+## Ramps too short for the ff_hot thresholds
+
+At ff_hot the falling sampler's threshold after calibration lay above the
+trip ramp's end (45 mV), and the pre-trim offset (about -20 mV) less the
+planted 25 mV lay below the planted ramp's start (-45 mV), so the
+measurement found no crossing and the run gave no value. The trip ramp now
+reaches +70 mV after calibration and spans -60 to +60 mV before it, and the
+planted ramp spans -80 to +40 mV.
+
+## Planted faults that gave no value
+
+Two planted faults first voided their runs instead of failing a row. The
+logic fault delays done to about 202 cycles, and the calibration record
+ended before done plus 200 cycles, so the record now runs to 720 ns. The
+first circuit fault fed R_VDL from the CDL input. The planted-offset row is
+a difference of two ramps on the same input, so a circuit slip can only move
+it by breaking the ramp, which voids the run. The circuit fault is now a
+step resistor drawn at half its width, aimed at the vsw row (Vsw about
+41 mV at tt).

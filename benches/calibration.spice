@@ -6,6 +6,8 @@
 .include $ROOT/benches/system.spice
 
 .param tper = {1/620e6}
+.param tmax = 20p
+.csparam tmax = {tmax}
 
 * quiet supply with the DC load of the package
 Vs vsrc 0 pwl(0 0 5n {vdd})
@@ -26,7 +28,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(x1.rst_n) v(done) v(decision) v(x1.trim0) v(x1.trim1) v(x1.trim2) v(x1.trim3) @r.x1.xana.rwsns[i] v(vdd_ref)
-tran 10p 720n 0 40p
+tran 10p 720n 0 $&tmax
 let rst_n = v(x1.rst_n)
 let done = v(done)
 let decision = v(decision)

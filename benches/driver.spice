@@ -8,7 +8,11 @@
 .param tb={td0 + 270n}
 .param ts={tb + 25n}
 .param tend={ts + 12n}
-.tran 0.2n {tend}
+
+* limit the step for the charge integrals
+* With the default step the charge integrated over the 0.3 ns off edge was
+* off by up to 1.2 pC, so the step is limited to 20 ps.
+.tran 0.2n {tend} 0 20p
 
 * feed the supply through the package
 Vsup vsrc 0 {vdd}
@@ -16,7 +20,7 @@ Xpkg vsrc VDD VDDV VSSV 0 oradet_package
 
 * place the driver and both arrays
 Xdrv VDD 0 decision arm damp_en sleep release0 release1 release2 release3 release4 release5 release6
-+ hgs hg0 hg1 hg2 hg3 hg4 hg5 hg6 fgs fg0 fg1 fg2 fg3 fg4 fg5 fg6 damp oradet_driver
++ hgs hg0 hg1 hg2 hg3 hg4 hg5 hg6 fgs fg0 fg1 fg2 fg3 fg4 fg5 fg6 damp VDDV VSSV oradet_driver
 Xhdr VDD VDDV hgs hg0 hg1 hg2 hg3 hg4 hg5 hg6 oradet_header
 Xftr VSSV 0 fgs fg0 fg1 fg2 fg3 fg4 fg5 fg6 oradet_footer
 
@@ -86,7 +90,7 @@ Vqv qvv 0 {vdd}
 Vqs qss 0 0
 Xdcq dc_i decision_q VDDV VSSV bench_buffer
 Xdrvq qdd 0 decision_q arm damp_en sleep release0 release1 release2 release3 release4 release5 release6
-+ qhgs qhg0 qhg1 qhg2 qhg3 qhg4 qhg5 qhg6 qfgs qfg0 qfg1 qfg2 qfg3 qfg4 qfg5 qfg6 dampq oradet_driver
++ qhgs qhg0 qhg1 qhg2 qhg3 qhg4 qhg5 qhg6 qfgs qfg0 qfg1 qfg2 qfg3 qfg4 qfg5 qfg6 dampq qvv qss oradet_driver
 Xhdrq qdd qvv qhgs qhg0 qhg1 qhg2 qhg3 qhg4 qhg5 qhg6 oradet_header
 Xftrq qss 0 qfgs qfg0 qfg1 qfg2 qfg3 qfg4 qfg5 qfg6 oradet_footer
 Xdlq dampq dampq_out qdd 0 bench_buffer

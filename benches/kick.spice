@@ -6,6 +6,8 @@
 .include $ROOT/benches/system.spice
 
 .param tper = {1/620e6}
+.param tmax = 20p
+.csparam tmax = {tmax}
 
 Vs vsrc 0 pwl(0 0 5n {vdd})
 Vref vdd_ref 0 {vdd}
@@ -29,7 +31,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(VDDV) v(VSSV) v(decision) v(done) v(damp) v(vdd_ref)
-tran 10p 620n 0 40p
+tran 10p 620n 0 $&tmax
 let vrail = v(VDDV) - v(VSSV)
 let decision = v(decision)
 wrdata kick.txt vrail decision

@@ -1,7 +1,7 @@
 * ORADET control logic through d_cosim
 
 .subckt oradet_ctrl_cosim VDD VSS clk rst_n decision damp step_en sleep trim0 trim1 trim2 trim3
-+ step_on arm release0 release1 release2 release3 release4 release5 release6 done
++ step_on arm release0 release1 release2 release3 release4 release5 release6 done precharge_n
 * buffer the inputs
 Xin_clk clk clk_buf VDD VSS oradet_ctrl_cosim_inbuf
 Xin_rst_n rst_n rst_n_buf VDD VSS oradet_ctrl_cosim_inbuf
@@ -18,11 +18,11 @@ Aadc [clk_buf rst_n_buf decision_buf damp_buf step_en_buf sleep_buf]
 + [clk_d rst_n_d decision_d damp_d step_en_d sleep_d] oradet_ctrl_adc
 Artl [clk_d rst_n_d decision_d damp_d step_en_d sleep_d]
 + [trim3_d trim2_d trim1_d trim0_d step_on_d arm_d release6_d
-+ release5_d release4_d release3_d release2_d release1_d release0_d done_d] oradet_ctrl_rtl
++ release5_d release4_d release3_d release2_d release1_d release0_d done_d precharge_n_d] oradet_ctrl_rtl
 Adac [trim3_d trim2_d trim1_d trim0_d step_on_d arm_d release6_d
-+ release5_d release4_d release3_d release2_d release1_d release0_d done_d]
++ release5_d release4_d release3_d release2_d release1_d release0_d done_d precharge_n_d]
 + [trim3_dac trim2_dac trim1_dac trim0_dac step_on_dac arm_dac release6_dac
-+ release5_dac release4_dac release3_dac release2_dac release1_dac release0_dac done_dac] oradet_ctrl_dac
++ release5_dac release4_dac release3_dac release2_dac release1_dac release0_dac done_dac precharge_n_dac] oradet_ctrl_dac
 
 * Every bridge delay is set, because XSPICE defaults to 1 ns. The DAC level
 * is fixed at 1.8 V, so the output inverters restore the VDD level at the
@@ -46,6 +46,7 @@ Xout_release4 release4_dac release4 VDD VSS oradet_ctrl_cosim_outbuf
 Xout_release5 release5_dac release5 VDD VSS oradet_ctrl_cosim_outbuf
 Xout_release6 release6_dac release6 VDD VSS oradet_ctrl_cosim_outbuf
 Xout_done done_dac done VDD VSS oradet_ctrl_cosim_outbuf
+Xout_precharge_n precharge_n_dac precharge_n VDD VSS oradet_ctrl_cosim_outbuf
 .ends oradet_ctrl_cosim
 
 .subckt oradet_ctrl_cosim_inbuf in out VDD VSS

@@ -16,6 +16,10 @@ Vplant vin_vdl_p vv {plant}
 Rv vin_vdl_p vin_vdl 0.5
 
 * mid code, step bypassed, from pins driven as the logic would
+* precharge for 20 ns, as the logic does after reset release
+Vpre pre_src 0 pwl(0 0 20n 0 20.05n {vdd})
+Rpre pre_src precharge_n 200
+
 Vclk clk_src 0 pulse(0 {vdd} 2n 50p 50p {tper/2-50p} {tper})
 Rclk clk_src clk 50
 Vhi hi 0 {vdd}
@@ -25,7 +29,7 @@ Rt1 0 trim1 200
 Rt0 0 trim0 200
 Rst 0 step_on 200
 
-Xcore vin_cdl vin_vdl vsup 0 vcdl vvdl vmid clk trim0 trim1 trim2 trim3 step_on decision oradet_core
+Xcore vin_cdl vin_vdl vsup 0 vcdl vvdl vmid clk trim0 trim1 trim2 trim3 step_on precharge_n decision oradet_core
 Xcap vcdl vvdl vmid vin_vdl 0 oradet_cfilt
 Cdec decision 0 8f
 

@@ -10,6 +10,8 @@
 .include $ROOT/benches/system.spice
 
 .param tper = {1/620e6}
+.param tmax = 20p
+.csparam tmax = {tmax}
 .param ta = 300n
 .param tb = 571.366n
 .param tf = 850n
@@ -38,7 +40,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(VDDV) v(VSSV) v(decision) v(done) v(damp) v(vdd_ref) v(x1.trim0) v(x1.trim1) v(x1.trim2) v(x1.trim3)
-tran 10p 935n 0 40p
+tran 10p 935n 0 $&tmax
 let vrail = v(VDDV) - v(VSSV)
 let decision = v(decision)
 wrdata adaptive_a.txt vrail decision

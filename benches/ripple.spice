@@ -6,6 +6,8 @@
 .include $ROOT/benches/system.spice
 
 .param tper = {1/620e6}
+.param tmax = 20p
+.csparam tmax = {tmax}
 
 * 30 mV p-p at 4 MHz on the source once calibration is done
 Vs vsrc 0 pwl(0 0 5n {vdd})
@@ -27,7 +29,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(decision) v(done) v(vdd_ref)
-tran 10p 625n 0 40p
+tran 10p 625n 0 $&tmax
 let decision = v(decision)
 wrdata ripple.txt decision
 meas tran t_done when v(done)=0.9 rise=1

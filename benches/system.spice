@@ -18,8 +18,8 @@ Csen step_en 0 5f
 Cslp sleep 0 5f
 
 Xctrl VDD 0 clk rst_n decision damp step_en sleep trim0 trim1 trim2 trim3 step_on arm
-+ release0 release1 release2 release3 release4 release5 release6 done oradet_ctrl_cosim
++ release0 release1 release2 release3 release4 release5 release6 done precharge_n oradet_ctrl_cosim
 
 Xana VDD 0 VDDV VSSV clk trim0 trim1 trim2 trim3 step_on arm
-+ release0 release1 release2 release3 release4 release5 release6 damp_en sleep decision damp oradet_analog
++ release0 release1 release2 release3 release4 release5 release6 damp_en sleep precharge_n decision damp oradet_analog
 .ends oradet_system

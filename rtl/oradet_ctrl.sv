@@ -12,7 +12,8 @@ module oradet_ctrl (
     output logic       step_on,
     output logic       arm,
     output logic [6:0] seg_release,
-    output logic       done
+    output logic       done,
+    output logic       precharge_n
 );
 
     // Synchronise reset release
@@ -248,5 +249,18 @@ module oradet_ctrl (
         else
             arm <= !asleep & !(decided & listening) & !(damped & idle)
                  & (arm | settle_end | slot_pulse);
+
+    // Precharge the filters
+    // The filter nodes are held at the rail for the first two blocks of the
+    // first search step, in sleep and for the first five blocks of the wake
+    // wait, so the search and the release never start on filters still
+    // charging. Precharge stays off in reset, so that a reset can hold mid
+    // code with the step bypassed on settled filters for the offset test.
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n)
+            precharge_n <= 1'b1;
+        else
+            precharge_n <= !(asleep | (searching & probe[3] & (block[0] | block[1]))
+                             | (waking & (block[0] | block[1] | block[2] | block[3] | block[4])));
 
 endmodule

@@ -2,10 +2,8 @@
 
 .subckt oradet_bias vcdl vbp vbn VSSV
 * reference current, about 20 uA from the CDL supply
-XRb vcdl nr VSSV sky130_fd_pr__res_high_po w=0.35 l=40
-XMd nr nr VSSV VSSV sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.15 as=0.15 pd=1.58 ps=1.58
-* Rb drops onto vbn through a short wire, so no loop closes here
-Rw nr vbn 5
+XRb vcdl vbn VSSV sky130_fd_pr__res_high_po w=0.35 l=40
+XMd vbn vbn VSSV VSSV sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * mirror into the pfet diode, source on the CDL supply
 XMm vbp vbn VSSV VSSV sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.15 as=0.15 pd=1.58 ps=1.58

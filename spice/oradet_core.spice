@@ -1,17 +1,28 @@
 * ORADET sensor core
 
-.subckt oradet_core vin_cdl vin_vdl VDDV VSSV vcdl vvdl vmid clk trim0 trim1 trim2 trim3 step_on decision
-* filter resistors, R_VDL strapped at code 5, which centres the search at tt
+.subckt oradet_core vin_cdl vin_vdl VDDV VSSV vcdl vvdl vmid clk trim0 trim1 trim2 trim3 step_on precharge_n decision
+* filter resistors
+* R_VDL is strapped at code 7, one step under mid code, so that it and the
+* step's bypass together match R_CDL at code 8 and the search starts centred.
 Xrc vin_cdl vcdl trim0 trim1 trim2 trim3 VSSV oradet_rfilt
-Xrv vin_vdl vmid vin_vdl VSSV vin_vdl VSSV VSSV oradet_rfilt
+Xrv vin_vdl vmid vin_vdl vin_vdl vin_vdl VSSV VSSV oradet_rfilt
 Xst vmid vvdl step_on VSSV oradet_rstep
 
-* matched DC sinks, so the step's current is mostly set by poly
-* The CDL sink is lighter by the bias current, so both paths carry the same.
-XRlc vcdl VSSV VSSV sky130_fd_pr__res_high_po w=0.35 l=50
-XRlv vvdl VSSV VSSV sky130_fd_pr__res_high_po w=0.35 l=24
+* precharge switches, on through reset and wake
+* Both filter nodes start at the rail and decay by their own IR drop with
+* matched time constants, so the first search step judges a settled difference.
+XMpc vcdl precharge_n vin_cdl vin_cdl sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ about 150 ohm, 16 pF in 2.5 ns
+XMpv vmid precharge_n vin_vdl vin_vdl sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
+* matched DC sinks, so the step's current is mostly set by poly
+XRlc vcdl VSSV VSSV sky130_fd_pr__res_high_po w=0.35 l=50
+XRlv vvdl VSSV VSSV sky130_fd_pr__res_high_po w=0.35 l=50
+
+* bias on the CDL supply, and an unused copy on the VDL supply
+* The copy draws the bias current from the VDL path at every corner, so the
+* two filter drops stay equal where a fixed sink would track only one corner.
 Xb vcdl vbp vbn VSSV oradet_bias
+Xbd vvdl vbpd vbnd VSSV oradet_bias
 
 * lines, launched together by the clock
 Xlc clk cdl cdlb vcdl vbp vbn VSSV oradet_line

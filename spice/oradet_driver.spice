@@ -1,7 +1,7 @@
 * ORADET sleep array driver
 
 .subckt oradet_driver VDD VSS decision arm damp_en sleep release0 release1 release2 release3 release4 release5 release6
-+ hgs hg0 hg1 hg2 hg3 hg4 hg5 hg6 fgs fg0 fg1 fg2 fg3 fg4 fg5 fg6 damp
++ hgs hg0 hg1 hg2 hg3 hg4 hg5 hg6 fgs fg0 fg1 fg2 fg3 fg4 fg5 fg6 damp VDDV VSSV
 
 * buffer decision
 XMd1n decb decision VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 1.26 um of gate, 1.8 fF input
@@ -49,13 +49,13 @@ Rfsw fgsd fgs 15
 Cfs2 fgs VSS 50f
 
 * place dynamic segments
-Xs0 VDD VSS dec en slp release0 hg0 fg0 held0 oradet_driver_slice
-Xs1 VDD VSS dec en slp release1 hg1 fg1 held1 oradet_driver_slice
-Xs2 VDD VSS dec en slp release2 hg2 fg2 held2 oradet_driver_slice
-Xs3 VDD VSS dec en slp release3 hg3 fg3 held3 oradet_driver_slice
-Xs4 VDD VSS dec en slp release4 hg4 fg4 held4 oradet_driver_slice
-Xs5 VDD VSS dec en slp release5 hg5 fg5 held5 oradet_driver_slice
-Xs6 VDD VSS dec en slp release6 hg6 fg6 held6 oradet_driver_slice
+Xs0 VDD VSS VDDV VSSV dec en slp release0 hg0 fg0 held0 oradet_driver_slice
+Xs1 VDD VSS VDDV VSSV dec en slp release1 hg1 fg1 held1 oradet_driver_slice
+Xs2 VDD VSS VDDV VSSV dec en slp release2 hg2 fg2 held2 oradet_driver_slice
+Xs3 VDD VSS VDDV VSSV dec en slp release3 hg3 fg3 held3 oradet_driver_slice
+Xs4 VDD VSS VDDV VSSV dec en slp release4 hg4 fg4 held4 oradet_driver_slice
+Xs5 VDD VSS VDDV VSSV dec en slp release5 hg5 fg5 held5 oradet_driver_slice
+Xs6 VDD VSS VDDV VSSV dec en slp release6 hg6 fg6 held6 oradet_driver_slice
 
 * OR the hold latches into damp
 XMo1p o1a held0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -78,7 +78,7 @@ XMo8p damp n1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XMo9p damp n2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends oradet_driver
 
-.subckt oradet_driver_slice VDD VSS dec en slp release hg fg held
+.subckt oradet_driver_slice VDD VSS VDDV VSSV dec en slp release hg fg held
 
 * invert release
 XMrp relb release VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -103,14 +103,14 @@ XMkn held held_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 * Each stage has a strong device for the off edge and a small one for the on
 * edge. The last stages end in long-channel devices that ramp the gates over
 * 5 to 10 ns, so a release draws its gate charge gently from the rails.
-XMAp hf held_b VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 $ 85 fF of next stages, fanout 4
+XMAp hf held_b VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=6 $ 150 fF of next stages, fanout 5
 XMAn hf held_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBn hgb hf VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=6 $ 220 fF of header driver gate
+XMBn hgb hf VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 $ 290 fF of header driver gate
 XMBp hgb hf VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2 $ on edge, well ahead of the slow final ramp
-XMCp hgd hgb VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=40 $ 2.3 pF to 90% in 0.3 ns at ss_cold
-XMCn hgd hgb VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 0.5 mA, 2.3 pF ramps in 6 ns
-XMFn fgd hf VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=6 $ 0.7 pF to 10% in 0.15 ns at ss_cold
-XMFp fgd hf VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ about 0.15 mA, 0.7 pF ramps in 9 ns
+XMCp hgd hgb VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=50 $ 2.6 pF with the dummy, to 90% in 0.3 ns at ss_cold
+XMCn hgd hgb VSS VSS sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 ad=0.957 as=0.957 pd=7.18 ps=7.18 $ about 0.55 mA, 2.6 pF ramps in 6 ns
+XMFn fgd hf VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=11 $ 1.7 pF with the dummy, to 10% in 0.2 ns at ss_cold
+XMFp fgd hf VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.5 ad=1.218 as=1.218 pd=8.98 ps=8.98 m=2 $ about 0.35 mA, 1.7 pF ramps in 9 ns
 
 * model gate wires, 300 um of 2.5 um met2 each
 Chg1 hgd VSS 50f
@@ -119,4 +119,11 @@ Chg2 hg VSS 50f
 Cfg1 fgd VSS 50f
 Rfgw fgd fg 15
 Cfg2 fg VSS 50f
+
+* cancel the arrays' off-edge charge
+* Each dummy is half a segment of the other array with drain and source tied
+* to its rail. It takes the whole channel and overlap charge that the segment
+* splits between its two terminals, so it tracks the array at every corner.
+XMkf VSSV hgd VSSV VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=48 $ half a footer segment, the rising header gate lifts VSSV
+XMkh VDDV fgd VDDV VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=208 $ half a header segment, the falling footer gate pulls VDDV down
 .ends oradet_driver_slice

@@ -19,11 +19,13 @@ module oradet_ctrl_tb;
     logic       arm;
     logic [6:0] seg_release;
     logic       done;
+    logic       precharge_n;
 
     oradet_ctrl dut (
         .clk(clk), .rst_n(rst_n), .decision(decision), .damp(damp),
         .step_en(step_en), .sleep(sleep), .trim(trim), .step_on(step_on),
-        .arm(arm), .seg_release(seg_release), .done(done)
+        .arm(arm), .seg_release(seg_release), .done(done),
+        .precharge_n(precharge_n)
     );
 
     always #HALF_PERIOD clk = !clk;
@@ -93,6 +95,23 @@ module oradet_ctrl_tb;
     int         arm_rise_cycle = -1;
     int         arm_fall_cycle = -1;
     int         step_rise_cycle = -1;
+    int         precharge_low = 0;
+    int         precharge_run = 0;
+    int         precharge_rise_cycle = -1;
+    logic       last_precharge_n = 1'b1;
+
+    // Time each precharge
+    always @(negedge clk) begin
+        if (precharge_n === 1'b0)
+            precharge_low++;
+        if (precharge_n === 1'b1 && last_precharge_n === 1'b0) begin
+            precharge_run = precharge_low;
+            precharge_rise_cycle = cycle;
+        end
+        if (precharge_n === 1'b1)
+            precharge_low = 0;
+        last_precharge_n = precharge_n;
+    end
     logic       last_step_on = 1'b0;
 
     always @(negedge clk) begin
@@ -100,7 +119,8 @@ module oradet_ctrl_tb;
             logic [5:0] now_unknown;
             now_unknown = {(^trim) === 1'bx, step_on === 1'bx || step_on === 1'bz,
                            arm === 1'bx || arm === 1'bz, (^seg_release) === 1'bx,
-                           done === 1'bx || done === 1'bz, 1'b0};
+                           done === 1'bx || done === 1'bz,
+                           precharge_n === 1'bx || precharge_n === 1'bz};
             if ((now_unknown & ~unknown_ports) != 0) begin
                 unknown_ports |= now_unknown;
                 $display("FAIL at cycle %0d: unknown output (trim %b step_on %b arm %b release %b done %b)",
@@ -240,9 +260,9 @@ module oradet_ctrl_tb;
         #100 rst_n = 1'b0;
         #1;
         watching_unknown = 1'b1;
-        check({trim, step_on, arm, seg_release, done} === {4'b1000, 1'b0, 1'b0, 7'h7F, 1'b0},
-              $sformatf("reset values: trim %b step_on %b arm %b release %b done %b",
-                        trim, step_on, arm, seg_release, done));
+        check({trim, step_on, arm, seg_release, done, precharge_n} === {4'b1000, 1'b0, 1'b0, 7'h7F, 1'b0, 1'b1},
+              $sformatf("reset values: trim %b step_on %b arm %b release %b done %b precharge_n %b",
+                        trim, step_on, arm, seg_release, done, precharge_n));
         repeat (4) @(posedge clk);
 
         // Search against the synthetic sensor
@@ -252,6 +272,8 @@ module oradet_ctrl_tb;
             code = search_code(n);
             calibrate(code, code == 7, code != 8, cycles);
             $display("search threshold %0d: trim %0d, done after %0d cycles", code, trim, cycles);
+            check(precharge_run >= 15 && precharge_run <= 17 && precharge_n === 1'b1,
+                  $sformatf("start-up precharge of %0d cycles", precharge_run));
             if (cycles > longest_search) longest_search = cycles;
         end
         $display("done_cycles = %0d", longest_search);
@@ -358,6 +380,7 @@ module oradet_ctrl_tb;
         @(negedge clk) sleep = 1'b1;
         repeat (4) @(negedge clk);
         check(arm === 1'b0 && seg_release === 7'h00, "arm or release high in sleep");
+        check(precharge_n === 1'b0, "no precharge in sleep");
         repeat (150) begin
             @(negedge clk);
             check(trim == 8 && done === 1'b1 && step_on === 1'b1, "trim, done or step_on lost in sleep");
@@ -373,6 +396,10 @@ module oradet_ctrl_tb;
             check(pulse_cycle[first] - quiet_start >= WAKE_WAIT + SLOT,
                   $sformatf("first release %0d cycles after wake", pulse_cycle[first] - quiet_start));
             check(arm_rise_cycle == pulse_cycle[first], "arm did not return with the first release after wake");
+            check(precharge_rise_cycle - quiet_start >= 38 && precharge_rise_cycle - quiet_start <= 44,
+                  $sformatf("precharge ended %0d cycles after wake", precharge_rise_cycle - quiet_start));
+            check(arm_rise_cycle - precharge_rise_cycle >= 36,
+                  $sformatf("arm %0d cycles after precharge", arm_rise_cycle - precharge_rise_cycle));
         end
         check(trim == 8 && done === 1'b1, "trim or done lost over sleep");
         repeat (200) @(negedge clk);

@@ -2,26 +2,28 @@
 * Core alone, calibrated from reset by the logic, then sines on the rail
 * whose amplitude grows slowly from 0 to 50 mV. The envelope at the first set
 * of each sampler latch is that sampler's threshold at that frequency. 155 MHz
-* is a quarter of the clock, so it is sampled at fixed phases: four bursts
-* an eighth of a clock period apart run here, and half = 1 runs the other four.
+* is a quarter of the clock, so it is sampled at fixed phases: eight phases an
+* eighth of a clock period apart run four a run, part = 0 or 1. The 600 MHz
+* sine drifts through every phase in one burst, and runs with part 0.
 .include $ROOT/benches/oradet_ctrl_cosim.spice
 .include $ROOT/spice/oradet_core.spice
 
 .param tper = {1/620e6}
 .param v0 = {vdd - 0.004}
-.param half = 0
-.param tmax = 5p
+.param part = 0
+.param tmax = 10p
 .csparam tmax = {tmax}
-.param t0 = 300n
+.param t0 = 390.3226n
 .param tramp = 140n
 .param tslot = {100*tper}
-.param tphase = {4*half*tper/8}
+.param tphase = {4*part*tper/8}
 .param tk0 = {t0 + tphase}
 .param tk1 = {t0 + tslot + tper/8 + tphase}
 .param tk2 = {t0 + 2*tslot + 2*tper/8 + tphase}
 .param tk3 = {t0 + 3*tslot + 3*tper/8 + tphase}
-.param tfast = {t0 + 4*tslot + tphase}
-.param tend = {tfast + 90n}
+.param tfast = {t0 + 4*tslot}
+.param tend = {part == 0 ? tfast + 90n : tfast}
+.csparam part = {part}
 .csparam tk0 = {tk0}
 .csparam tk1 = {tk1}
 .csparam tk2 = {tk2}
@@ -47,7 +49,7 @@ Rv vin vin_vdl 0.5
 * clock and logic pins
 Vclk clk_src 0 pulse(0 {vdd} 2n 50p 50p {tper/2-50p} {tper})
 Rclk clk_src clk 50
-Vrst rst_src 0 pwl(0 0 10n 0 10.05n {vdd})
+Vrst rst_src 0 pwl(0 0 100n 0 100.05n {vdd})
 Rrst rst_src rst_n 200
 Vsen sen_src 0 {vdd}
 Rsen sen_src step_en 200
@@ -71,10 +73,10 @@ let half = v(vdd_ref)[0]/2
 
 * read the calibrated code
 meas tran t_done when v(done)=$&half rise=1
-meas tran trim0 find v(trim0) at=298n
-meas tran trim1 find v(trim1) at=298n
-meas tran trim2 find v(trim2) at=298n
-meas tran trim3 find v(trim3) at=298n
+meas tran trim0 find v(trim0) at=388.3226n
+meas tran trim1 find v(trim1) at=388.3226n
+meas tran trim2 find v(trim2) at=388.3226n
+meas tran trim3 find v(trim3) at=388.3226n
 let trim_code = (trim0 gt half) + 2*(trim1 gt half) + 4*(trim2 gt half) + 8*(trim3 gt half)
 
 * find each latch's first set in each burst
@@ -98,20 +100,23 @@ foreach k 0 1 2 3
     echo "burst $k: $q sampler at $&amp mV"
   end
 end
-let tstart = tfast
-let tstop = tfast + 80e-9
-foreach q rise fall
-  let high = -1
-  meas tran high max v(xcore.xa.q_$q) from=$&tstart to=$&tstop
-  let amp = 51
-  if high gt half
-    let tset = 0
-    meas tran tset when v(xcore.xa.q_$q)=$&half rise=1 from=$&tstart to=$&tstop
-    let amp = 50*(tset - tstart)/80e-9
+if part eq 0
+  let tstart = tfast
+  let tstop = tfast + 80e-9
+  foreach q rise fall
+    let high = -1
+    meas tran high max v(xcore.xa.q_$q) from=$&tstart to=$&tstop
+    let amp = 51
+    if high gt half
+      let tset = 0
+      meas tran tset when v(xcore.xa.q_$q)=$&half rise=1 from=$&tstart to=$&tstop
+      let amp = 50*(tset - tstart)/80e-9
+    end
+    let {$q}_600mhz_mv = amp
   end
-  let {$q}_600mhz_mv = amp
+  print rise_600mhz_mv fall_600mhz_mv
 end
 let higher_155mhz_mv = rise_155mhz_mv*(rise_155mhz_mv gt fall_155mhz_mv) + fall_155mhz_mv*(rise_155mhz_mv le fall_155mhz_mv)
-print trim_code rise_155mhz_mv fall_155mhz_mv higher_155mhz_mv rise_600mhz_mv fall_600mhz_mv
+print trim_code rise_155mhz_mv fall_155mhz_mv higher_155mhz_mv
 .endc
 .end

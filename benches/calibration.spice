@@ -13,7 +13,8 @@
 Vs vsrc 0 pwl(0 0 5n {vdd})
 Vref vdd_ref 0 {vdd}
 Vclk clk_src 0 pulse(0 {vdd} 2n 50p 50p {tper/2-50p} {tper})
-Vrst rst_src 0 pwl(0 0 10n 0 10.05n {vdd})
+* reset release 95 ns after the supply ramp, once the package ring has died out
+Vrst rst_src 0 pwl(0 0 100n 0 100.05n {vdd})
 Vden den_src 0 {vdd}
 Vsen sen_src 0 {vdd}
 Vslp slp_src 0 0
@@ -28,7 +29,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(x1.rst_n) v(done) v(decision) v(x1.trim0) v(x1.trim1) v(x1.trim2) v(x1.trim3) @r.x1.xana.rwsns[i] v(vdd_ref)
-tran 10p 720n 0 $&tmax
+tran 10p 700n 0 $&tmax
 let rst_n = v(x1.rst_n)
 let done = v(done)
 let decision = v(decision)

@@ -12,7 +12,8 @@
 Vs vsrc 0 pwl(0 0 5n {vdd})
 Vref vdd_ref 0 {vdd}
 Vclk clk_src 0 pulse(0 {vdd} 2n 50p 50p {tper/2-50p} {tper})
-Vrst rst_src 0 pwl(0 0 10n 0 10.05n {vdd})
+* reset release 95 ns after the supply ramp, once the package ring has died out
+Vrst rst_src 0 pwl(0 0 100n 0 100.05n {vdd})
 Vden den_src 0 {vdd}
 Vsen sen_src 0 {vdd}
 Vslp slp_src 0 0
@@ -20,7 +21,7 @@ Vslp slp_src 0 0
 X1 vsrc VDD VDDV VSSV clk_src rst_src den_src sen_src slp_src decision damp done oradet_system
 
 * one forced DAMP pulse: a probe pfet overdrives the decision net for 2 ns
-Vkick kick_g 0 pwl(0 {vdd} 320n {vdd} 320.05n 0 322n 0 322.05n {vdd})
+Vkick kick_g 0 pwl(0 {vdd} 410.3226n {vdd} 410.3726n 0 412.3226n 0 412.3726n {vdd})
 XMk decision kick_g vdd_ref vdd_ref sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * KLU is about a fifth faster than the default solver on this netlist
@@ -31,18 +32,18 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(VDDV) v(VSSV) v(decision) v(done) v(damp) v(vdd_ref)
-tran 10p 620n 0 $&tmax
+tran 10p 710.3226n 0 $&tmax
 let vrail = v(VDDV) - v(VSSV)
 let decision = v(decision)
 wrdata kick.txt vrail decision
 meas tran t_done when v(done)=0.9 rise=1
-meas tran damp_on when v(damp)=0.9 rise=1 from=320n
-meas tran damp_off when v(damp)=0.9 fall=1 from=322n
+meas tran damp_on when v(damp)=0.9 rise=1 from=410.3226n
+meas tran damp_off when v(damp)=0.9 fall=1 from=412.3226n
 let vddval = v(vdd_ref)[0]
 echo "vdd $&vddval" > marks.txt
-echo "quiet_from 300e-9" >> marks.txt
-echo "quiet_to 319e-9" >> marks.txt
-echo "kick 323e-9" >> marks.txt
-echo "to 620e-9" >> marks.txt
+echo "quiet_from 390.3226e-9" >> marks.txt
+echo "quiet_to 409.3226e-9" >> marks.txt
+echo "kick 413.3226e-9" >> marks.txt
+echo "to 710.3226e-9" >> marks.txt
 .endc
 .end

@@ -9,13 +9,15 @@
 .param tmax = 20p
 .csparam tmax = {tmax}
 .param phase = 0
-.param tb = {300n + phase*tper/8}
+.param tb = {390.3226n + phase*tper/8}
+.csparam phase = {phase}
 
 Vs vsrc 0 pwl(0 0 5n {vdd})
 Vref vdd_ref 0 {vdd}
 Vtb tb_ref 0 {tb}
 Vclk clk_src 0 pulse(0 {vdd} 2n 50p 50p {tper/2-50p} {tper})
-Vrst rst_src 0 pwl(0 0 10n 0 10.05n {vdd})
+* reset release 95 ns after the supply ramp, once the package ring has died out
+Vrst rst_src 0 pwl(0 0 100n 0 100.05n {vdd})
 Vsen sen_src 0 {vdd}
 Vden den_src 0 {vdd}
 Vslp slp_src 0 0
@@ -34,7 +36,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(VDDV) v(VSSV) v(done) v(vdd_ref) v(tb_ref) v(x1.xana.hg0) v(x1.xana.hg1) v(x1.xana.hg2) v(x1.xana.hg3) v(x1.xana.hg4) v(x1.xana.hg5) v(x1.xana.hg6) v(x1.xana.fg0) v(x1.xana.fg1) v(x1.xana.fg2) v(x1.xana.fg3) v(x1.xana.fg4) v(x1.xana.fg5) v(x1.xana.fg6)
-tran 10p 335n 0 $&tmax
+tran 10p 425.3226n 0 $&tmax
 let vrail = v(VDDV) - v(VSSV)
 let hg0 = v(x1.xana.hg0)
 let hg1 = v(x1.xana.hg1)
@@ -55,6 +57,7 @@ meas tran t_done when v(done)=0.9 rise=1
 let vddval = v(vdd_ref)[0]
 echo "vdd $&vddval" > marks.txt
 echo "phases 1" >> marks.txt
+echo "phase $&phase" >> marks.txt
 let tbval = v(tb_ref)[0]
 let tq = tbval - 20e-9
 echo "0_quiet_from $&tq" >> marks.txt

@@ -191,7 +191,12 @@ def resonance(folder, marks):
     vdd = mark(marks, "vdd")
     peaks = {}
     pulses = []
-    for run in ("adaptive_a", "adaptive_b", "forced"):
+
+    # Take the adaptive runs that the record marks, at least one
+    adaptive = [run for run in ("adaptive_a", "adaptive_b") if f"{run}_start" in marks]
+    if not adaptive:
+        fail("marks.txt has no adaptive run")
+    for run in adaptive + ["forced"]:
         start = mark(marks, f"{run}_start")
         stop = mark(marks, f"{run}_stop")
         columns = ["vrail"] if run == "forced" else ["vrail", "decision"]
@@ -206,13 +211,12 @@ def resonance(folder, marks):
 
     if peaks["forced"] <= 0:
         fail("forced run has no peak-to-peak noise")
-    worst = 0 if peaks["adaptive_a"] >= peaks["adaptive_b"] else 1
-    adaptive = max(peaks["adaptive_a"], peaks["adaptive_b"])
+    worst = max(adaptive, key=lambda run: peaks[run])
     return {
-        "pp_adaptive_mv": adaptive,
-        "worst_phase": worst,
+        "pp_adaptive_mv": peaks[worst],
+        "worst_phase": ("adaptive_a", "adaptive_b").index(worst),
         "pp_forced_mv": peaks["forced"],
-        "reduction_pct": 100 * (1 - adaptive / peaks["forced"]),
+        "reduction_pct": 100 * (1 - peaks[worst] / peaks["forced"]),
         "pulses_after_stop": max(pulses),
     }
 

@@ -2,10 +2,17 @@
 * Core alone at mid code with the step bypassed, started as the whole circuit
 * starts. A slow ramp of the VDL input through both samplers' thresholds
 * gives the offset of each wave polarity, signed as VDL minus CDL input.
+* With code and step set, the same deck reads Vsw at a pinned code.
 .include $ROOT/spice/oradet_core.spice
 
 .param v0 = {vdd - 0.004}
 .param tper = {1/620e6}
+.param code = 8
+.param step = 0
+.param b0 = {floor(code/1) - 2*floor(code/2)}
+.param b1 = {floor(code/2) - 2*floor(code/4)}
+.param b2 = {floor(code/4) - 2*floor(code/8)}
+.param b3 = {floor(code/8) - 2*floor(code/16)}
 
 * rails from 0 V, then the VDL ramp from -60 mV to +60 mV
 Vrail rail 0 pwl(0 0 5n {v0})
@@ -20,11 +27,16 @@ Rclk clk_src clk 50
 Vhi hi 0 {vdd}
 Vpre pre_src 0 pwl(0 0 36n 0 36.05n {vdd})
 Rpre pre_src precharge_n 200
-Rt3 hi trim3 200
-Rt2 0 trim2 200
-Rt1 0 trim1 200
-Rt0 0 trim0 200
-Rst 0 step_on 200
+Vt0 t0 0 {b0*vdd}
+Vt1 t1 0 {b1*vdd}
+Vt2 t2 0 {b2*vdd}
+Vt3 t3 0 {b3*vdd}
+Vst st 0 {step*vdd}
+Rt0 t0 trim0 200
+Rt1 t1 trim1 200
+Rt2 t2 trim2 200
+Rt3 t3 trim3 200
+Rst st step_on 200
 
 Xcore vin_cdl vin_vdl vsup 0 vcdl vvdl vmid clk trim0 trim1 trim2 trim3 step_on precharge_n decision oradet_core
 Xcap vcdl vvdl vmid vin_vdl 0 oradet_cfilt

@@ -16,16 +16,28 @@ def read(path):
     return data[:, 0], data[:, names.index("vrail")]
 
 
+def marks(folder):
+    found = {}
+    with open(f"{folder}/marks.txt") as handle:
+        for line in handle:
+            name, value = line.split()
+            found[name.lower()] = float(value)
+    return found
+
+
 def main(folder, output):
     print(f"plot: reading {folder}", file=sys.stderr)
+    starts = marks(folder)
     damped_time, damped = read(f"{folder}/adaptive_a.txt")
     forced_time, forced = read(f"{folder}/forced.txt")
 
     # Align both bursts at their start
     figure, axis = plt.subplots(figsize=(7, 3.2), dpi=110)
-    axis.plot((forced_time - 850e-9) * 1e9, forced, color="0.6", lw=0.8, label="damp_en low")
-    axis.plot((damped_time - 300e-9) * 1e9, damped, color="C0", lw=0.8, label="damping on")
-    axis.set_xlim(-10, 160)
+    axis.plot((forced_time - starts["forced_start"]) * 1e9, forced, color="0.6", lw=0.8,
+              label="damp_en low")
+    axis.plot((damped_time - starts["adaptive_a_start"]) * 1e9, damped, color="C0", lw=0.8,
+              label="damping on")
+    axis.set_xlim(-10, 125)
     axis.set_ylim(1.65, 1.95)
     axis.set_xlabel("time from burst start (ns)")
     axis.set_ylabel("VDDV - VSSV (V)")

@@ -11,10 +11,11 @@
 
 * 30 mV p-p at 4 MHz on the source once calibration is done
 Vs vsrc 0 pwl(0 0 5n {vdd})
-Vrip vrip vsrc sin(0 15m 4e6 300n)
+Vrip vrip vsrc sin(0 15m 4e6 390.3226n)
 Vref vdd_ref 0 {vdd}
 Vclk clk_src 0 pulse(0 {vdd} 2n 50p 50p {tper/2-50p} {tper})
-Vrst rst_src 0 pwl(0 0 10n 0 10.05n {vdd})
+* reset release 95 ns after the supply ramp, once the package ring has died out
+Vrst rst_src 0 pwl(0 0 100n 0 100.05n {vdd})
 Vden den_src 0 {vdd}
 Vsen sen_src 0 {vdd}
 Vslp slp_src 0 0
@@ -29,13 +30,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(decision) v(done) v(vdd_ref)
-tran 10p 625n 0 $&tmax
+tran 10p 715.3226n 0 $&tmax
 let decision = v(decision)
 wrdata ripple.txt decision
 meas tran t_done when v(done)=0.9 rise=1
 let vddval = v(vdd_ref)[0]
 echo "vdd $&vddval" > marks.txt
-echo "from 300e-9" >> marks.txt
-echo "to 622.6e-9" >> marks.txt
+echo "from 390.3226e-9" >> marks.txt
+echo "to 712.9226e-9" >> marks.txt
 .endc
 .end

@@ -172,3 +172,168 @@ Second review
      - Still open. A latency sweep over the whole clock period with a 3-sigma
        rise/fall offset applied is not built yet.
      - listed in ``signoff/pending`` as ``latency_full_period``.
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit on the schematic was rerun at its corners, with
+core-alone decks beside it. Each case below was seen in a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The whole circuit calibrated to codes 6, 3 and 1 at tt, ss_cold and
+       ff_hot, the core-alone trip bench to 6, 7 and 3. At ss_cold the search
+       judged its first bits on filters still charging from 0 V (reset 5 ns
+       after the supply ramp, time constants of 16 to 25 ns), and at ff_hot
+       the 40 ps step limit of the whole-circuit benches moved the code by
+       two.
+     - blocker
+     - ``oradet_ctrl`` drives a new output ``precharge_n`` into two pfet
+       switches across R_CDL and R_VDL. Both filter nodes sit at the rail for
+       the first 16 cycles of the search, in sleep and for the first 40 cycles
+       of the wake wait. C_VDL and the bypass add up to C_CDL and R_VDL is
+       strapped one code under mid, so the two nodes decay from the precharge
+       with equal time constants. The trip bench starts as the whole circuit
+       does, and every bench's step limit is a parameter, so halving it is a
+       single option.
+     - trip and calibration benches print their codes (rows
+       ``code_centred_trip``, ``code_centred_system``); ``make step-check``
+       reruns the deciding benches at half the step limit.
+   * - C2
+     - A 40 mA load step locked DAMP on at tt and ff_hot, because each release
+       lifted the rail by up to 40 mV in a few nanoseconds, which the sensor
+       read as an overshoot.
+     - blocker
+     - A tapered, slower release (see the review below, D2).
+     - 40 mA step bench, rows ``step_recovery`` and ``step_quiet``.
+   * - C3
+     - At ss_cold the starving pfets sit about 1.2 V below the line supply and
+       outdrive the switches, so the line responds less toward a trip than
+       away from it, and 155 MHz bursts need more than the DC threshold.
+     - serious
+     - Not fixed yet. The band bench now measures each sampler's threshold
+       for a 155 MHz sine at eight phases over the clock period, and 600 MHz.
+     - band bench, row ``band_155mhz``.
+   * - C4
+     - The whole circuit landed at code 1 at ff_hot, with no room for
+       mismatch.
+     - serious
+     - A copy of the bias loads the VDL supply, so both filtered supplies
+       carry the same current at every corner, and R_VDL with the step's
+       bypass matches R_CDL at mid code.
+     - rows ``code_centred_trip`` and ``code_centred_system`` (codes 6 to 9);
+       offset bench with 30 seeds (rows ``offset_rise_spread``,
+       ``offset_fall_spread``).
+   * - C5
+     - The off edge put 11 to 19 pC on the virtual rails.
+     - serious
+     - Each driver slice carries a dummy pfet from the footer gate to VDDV and
+       a dummy nfet from the header gate to VSSV, each half a segment, which
+       cancel the arrays' gate charge across process and temperature.
+     - driver bench, row ``off_edge_charge``.
+   * - C6
+     - The latency bench took 12 minutes of one core and covered 0.7 ns of the
+       1.61 ns period.
+     - minor
+     - One run per burst phase, eight phases an eighth of a clock period
+       apart, each stopping once the segments are off.
+     - rows ``latency`` (phase 0) and ``latency_phases``.
+   * - C7
+     - ``make sim`` stopped on a fresh machine at ``import matplotlib``.
+     - minor
+     - ``requirements.txt`` lists the Python packages, and both ``make sim``
+       and ``make test`` install it first.
+     - ``make sim`` and ``.ci/run`` in a clean clone.
+
+Review of the start-up and release changes
+------------------------------------------
+
+The fixes of C1 and C2 were given, with the specification, to a reviewer who
+had no part in them. Its findings were worked with hand models and are
+entered here with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The bypass alone (20 pF) exceeded C_CDL (16 pF), so equal time
+       constants would need R_VDL at 0.8 of R_CDL, a 22 mV systematic offset.
+     - serious
+     - The bypass is now 15.4 pF, so it and C_VDL add up to C_CDL, and R_VDL
+       is strapped at code 7, which with the step's bypass equals R_CDL at
+       code 8.
+     - offset and trip benches at every corner.
+   * - D2
+     - Overlapping linear gate ramps still lift the rail at about 0.7 mV/ns at
+       49 mA, and a release at 0.5 mV/ns without overlap takes about 630 ns.
+     - serious
+     - Gates driven quickly to threshold, then tapered ramps without overlap.
+     - 40 mA step bench.
+   * - D3
+     - A burst during the release must restart it from the first segment.
+     - serious
+     - None needed: the release slot returns to the first segment on any
+       decision while releasing.
+     - Icarus bench, decision in mid-release (row ``ctrl_cases``).
+   * - D4
+     - A search in sleep, or reset released in sleep, would store an end code.
+     - serious
+     - None needed: the search runs only while awake, is discarded by sleep
+       and restarts after wake.
+     - Icarus bench, row ``ctrl_cases``.
+   * - D5
+     - On wake, ``arm`` came 16 cycles after the precharge opened, when the
+       filter decays at an end code still differ by 14 to 21 mV.
+     - serious
+     - The wake precharge ends after 40 of the 64 wake cycles, 40 cycles
+       before ``arm`` returns (about 2 mV left at code 0).
+     - sleep and wake bench (``decision_after_wake``); Icarus bench checks
+       the precharge timing.
+   * - D6
+     - The trim spans R_CDL from 0.71 to 1.25 of mid code, so the CDL corner
+       moves by -20% to +41% with the code alone, on top of the MOS
+       resistor's spread over the corners.
+     - serious
+     - Not fixed yet (see the filter rows in ``signoff/pending``).
+     - filter bench, rows ``filter_cdl_code0``, ``filter_cdl_code8``,
+       ``filter_cdl_code15`` and ``filter_vdl``.
+   * - D7
+     - Hold latches power up in a random state.
+     - minor
+     - None needed: every release line is held high from reset until the end
+       of calibration.
+     - Icarus bench, reset values.
+   * - D8
+     - A late decision can meet a release pulse at a latch.
+     - minor
+     - None needed: the hold latch is set-dominant.
+     - driver bench.
+   * - D9
+     - The bench's 5 ns supply ramp rings the package tank, and the
+       precharge samples the ring when it opens.
+     - minor
+     - The start-up precharge lasts 16 cycles, so the ring has decayed for
+       about 36 ns when it opens. Reset release is at 10 ns in every
+       whole-circuit bench.
+     - trip and calibration codes at every corner.
+   * - D10
+     - Exactly equal codes in two benches are fragile near a code boundary.
+     - minor
+     - Both codes are printed and held to codes 6 to 9. Where they differ by
+       one, the trip bench's threshold is the nearer estimate of the
+       system's.
+     - rows ``code_centred_trip``, ``code_centred_system``.

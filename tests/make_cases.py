@@ -66,13 +66,15 @@ def pulses(vdd, crossings, end, width=2 * NS, edge=0.1 * NS, height=None):
     return points + [(end, 0.0)]
 
 
-def resonance(folder, vdd, amplitudes, after_stop):
+def resonance(folder, vdd, amplitudes, after_stop, leave_out=()):
     period = 1 / 155e6
     marks = {"vdd": vdd}
     runs = (("adaptive_a", 20 * NS, ("time", "v(vrail)", "v(decision)")),
             ("adaptive_b", 21.6 * NS, ("TIME", "V(VRAIL)", "DECISION")),
             ("forced", 20 * NS, ("time", "vrail", "decision")))
     for (run, start, names), amplitude, stops in zip(runs, amplitudes, after_stop):
+        if run in leave_out:
+            continue
         stop = start + 10 * period
         end = stop + 160 * NS
         marks[f"{run}_start"] = start
@@ -259,6 +261,8 @@ def make(root):
               ((30, 60, 100, 150), (45, 75, 110), ()))
     resonance(case("resonance_b_worse"), 1.8, (45 * MV, 70 * MV, 100 * MV),
               ((50, 90), (39, 80, 141), ()))
+    resonance(case("resonance_b_only"), 1.8, (45 * MV, 70 * MV, 100 * MV),
+              ((50, 90), (39, 80, 141), ()), leave_out=("adaptive_a",))
     calibration(case("calibration"), 210)
     trip(case("trip_rise_lower"), (18, 23), (-7, -12))
     trip(case("trip_fall_lower"), (26, 21), (4, 9))
@@ -271,6 +275,8 @@ def make(root):
     kick(case("kick"))
 
     # Cases that must fail
+    resonance(case("bad_no_adaptive"), 1.8, (45 * MV, 70 * MV, 100 * MV),
+              ((50, 90), (39, 80, 141), ()), leave_out=("adaptive_a", "adaptive_b"))
     ripple(case("bad_missing_column"), [50], names=("time", "v(damp)"))
     folder = case("bad_missing_file")
     ripple(folder, [50])

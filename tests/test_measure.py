@@ -24,6 +24,9 @@ KNOWN = [
     ("resonance_b_worse", "resonance", {"pp_adaptive_mv": 140, "worst_phase": 1,
                                         "pp_forced_mv": 200, "reduction_pct": 30,
                                         "pulses_after_stop": 2}),
+    ("resonance_b_only", "resonance", {"pp_adaptive_mv": 140, "worst_phase": 1,
+                                       "pp_forced_mv": 200, "reduction_pct": 30,
+                                       "pulses_after_stop": 1}),
     ("calibration", "calibration", {"cal_cycles": 150.25, "trim_code": 10, "sensor_ma": 0.4,
                                     "pulses_after_done": 2}),
     ("trip_rise_lower", "trip", {"vsw_mv": 18, "vsw_error_mv": -2, "vsw_rise_mv": 18,
@@ -44,6 +47,7 @@ KNOWN = [
 ]
 
 BROKEN = [
+    ("bad_no_adaptive", "resonance", "no adaptive run"),
     ("bad_missing_file", "ripple", "cannot read"),
     ("bad_missing_column", "ripple", "no column 'decision'"),
     ("bad_garbled_number", "ripple", "'1.2.5e-9' is not a number"),

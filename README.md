@@ -22,7 +22,7 @@ The plot is from the resonance bench at tt on the schematic (`make sim`).
                        |                                                 ^  hold latch per segment,
  VDDV -----------------+---- 430 pF, 200 ohm load                        |  fast off, slow gate ramp on
    |                                                                     |
-   +- vin_vdl - R_VDL (code 5) || 20 pF -- R_step (bypassed in search) --+- 1 pF -> VDL --+
+   +- vin_vdl - R_VDL (code 7) || 15 pF -- R_step (bypassed in search) --+- 1 pF -> VDL --+
    |                                                                                      +-> arbiter -> decision --> driver
    +- vin_cdl - R_CDL (4-bit trim) --------------------------------------+- 16 pF -> CDL -+   2 StrongARM, 2 latches, OR
                                                                                            |
@@ -83,13 +83,13 @@ corner, and the 6 mV row waits for the model.
 |---|---|---|
 | `oradet_line` | `spice/oradet_line.spice` | 12 current-starved inverters and two output buffers |
 | `oradet_bias` | `spice/oradet_bias.spice` | poly reference into an nfet diode, mirrored into a pfet diode on the CDL supply |
-| `oradet_rfilt` | `spice/oradet_rfilt.spice` | linear-mode pfet resistor, about 800 to 1400 ohm in 16 equal steps |
+| `oradet_rfilt` | `spice/oradet_rfilt.spice` | linear-mode pfet resistor, about 770 to 1400 ohm in 16 equal steps at tt |
 | `oradet_rstep` | `spice/oradet_rstep.spice` | 203 ohm res_high_po step with a pfet bypass |
-| `oradet_cfilt` | `spice/oradet_cfilt.spice` | cap_mim_m3_1: C_CDL 16 pF, C_VDL 1 pF, 20 pF across R_VDL |
+| `oradet_cfilt` | `spice/oradet_cfilt.spice` | cap_mim_m3_1: C_CDL 16 pF, C_VDL 1 pF, 15.4 pF across R_VDL |
 | `oradet_arbiter` | `spice/oradet_arbiter.spice` | two StrongARM samplers, NAND latches, OR |
-| `oradet_driver` | `spice/oradet_driver.spice` | hold latches and tapered gate drivers |
+| `oradet_driver` | `spice/oradet_driver.spice` | hold latches, tapered gate drivers, and half-size dummy segments that cancel the arrays' gate charge |
 | `oradet_header`, `oradet_footer` | `spice/oradet_header.spice`, `spice/oradet_footer.spice` | 8 segments of 1.6 ohm each |
-| `oradet_core` | `spice/oradet_core.spice` | lines, filter resistors, step, sinks, bias, arbiter |
+| `oradet_core` | `spice/oradet_core.spice` | lines, filter resistors, precharge switches, step, sinks, bias and its copy on the VDL supply, arbiter; drawn in `layout/oradet_core.tcl` |
 | `oradet_analog` | `spice/oradet_analog.spice` | every analog block and the wire loads |
 | `oradet_ctrl` | `rtl/oradet_ctrl.sv` | calibration search and release sequencer |
 
@@ -106,17 +106,26 @@ corner, and the 6 mV row waits for the model.
 | release0 to release6 | input | a pulse clears one hold latch |
 | damp_en | input | low keeps `decision` from setting the latches (reference mode) |
 | sleep | input | high turns every segment off |
+| precharge_n | input | low holds both filter nodes at the rail |
 | decision | output | VDL ahead of CDL, OR of the two sampler latches |
 | damp | output | high while any dynamic segment is held off |
 
 ## Operation
 
+Power the supply up and keep reset low until the package ring has died out.
+The benches release reset 95 ns after a 5 ns supply ramp. A 5 ns ramp rings
+the 2 nH package against the decap by a few hundred millivolts, and a search
+that starts on that ring reads it as an overshoot (see `doc/failures.md`).
+
 After reset release, `oradet_ctrl` holds every segment on and runs a binary
-search on the 4-bit R_CDL trim, 40 cycles a step, with the step bypassed. A
-higher code makes the CDL slower, and the search keeps the largest code at
-which the VDL is not ahead. It then switches R_step into the VDL path, waits 8
-cycles and raises `arm` and `done`, about 169 cycles after reset release. The search runs
-only while the domain is awake.
+search on the 4-bit R_CDL trim, 40 cycles a step, with the step bypassed. For
+the first 16 cycles `precharge_n` holds both filter nodes at the rail, so the
+search starts on filters that decay together with equal time constants
+rather than charging from 0 V. A higher code makes the CDL slower, and the
+search keeps the largest code at which the VDL is not ahead. It then switches
+R_step into the VDL path, waits 8 cycles and raises `arm` and `done`, about
+169 cycles after reset release. The search runs only while the domain is
+awake.
 
 A decision while armed sets the hold latches of all seven dynamic segments at
 once. The logic waits for 16 quiet cycles and then pulses one release line
@@ -125,9 +134,12 @@ decision during the release switches them all off again and restarts the
 wait. The driver's `damp` output is synchronised into the logic too, so a
 decision pulse too short for the synchroniser still starts the release.
 
-In sleep every segment is off and `decision` is ignored. On wake the static
-segments ramp on over about 40 ns, and the dynamic ones follow through the
-release sequence after 64 cycles. The trim code and `done` are kept.
+In sleep every segment is off, the filters are precharged and `decision` is
+ignored. On wake the static segments ramp on over about 40 ns, the precharge
+holds for the first 40 of the 64 wake cycles, and the dynamic segments follow
+through the release sequence. The trim code and `done` are kept. To read the
+pre-trim offset, hold reset: the code returns to 8 with the step bypassed and
+the precharge off.
 
 ## Testbenches
 
@@ -141,34 +153,48 @@ records in `tests/cases/` (written by `tests/make_cases.py`).
 |---|---|
 | resonance | calibration, a 20 mA p-p 155 MHz burst for 80 ns at two clock phases with a full release after each, then the same burst with damp_en low |
 | calibration | quiet supply, reset to `done`, then 200 cycles |
-| trip | core alone: offset ramp at mid code before calibration, then calibration and a slow ramp of `vin_vdl` through each sampler's threshold |
+| trip | core alone, started as the whole circuit: calibration by the logic, a slow ramp of `vin_vdl` through each sampler's threshold, then reset and a ramp through the pre-trim offset at mid code |
+| offset | core alone at mid code with the step bypassed: each sampler's pre-trim offset (30 seeds at tt) |
+| band | core alone, calibrated by the logic: amplitude of a slowly growing 155 MHz sine that sets each sampler, eight phases over the clock period in four runs, and 600 MHz |
+| filter | core alone, AC: CDL corner at codes 0, 8 and 15, VDL corner with the step in and bypassed |
 | planted | core alone: a 25 mV source behind the VDL input must read as a -25 mV offset |
-| latency | ss_cold: calibration, then the burst at eight phases 0.1 ns apart |
+| latency | ss_cold: calibration, then the burst at one of eight phases an eighth of a clock period apart, one run a phase |
 | ripple | calibration, then 4 MHz 30 mV p-p on the supply for 200 cycles |
 | kick | calibration, then one forced DAMP pulse on a quiet rail |
-| hf_threshold | core alone at a fixed code: 155 MHz bursts of 30 to 60 mV, which sampler trips |
-| driver | driver and sleep arrays with the package: off time, on resistance, release charge, wake |
+| sleep_wake | a burst with damping blocked, calibration, 100 ns of sleep, wake, the release, then the burst with damping |
+| driver | driver and sleep arrays with the package: off time, on resistance, release and off-edge charge, wake |
 | ctrl_rtl | the Icarus bench of `oradet_ctrl` (`make ctrl-bench`) |
 
-Two planted faults are `[[fault]]` entries with patches in `tests/faults/`:
-a search step one block too long (calibration row) and the step resistor
-drawn at half its width (vsw row).
+Every bench that judges the sensor's decisions takes its transient step
+limit from the parameter `tmax` (20 ps whole-circuit, 5 ps core alone), and
+`make step-check` reruns them at half of it.
+
+Three planted faults are `[[fault]]` entries with patches in `tests/faults/`:
+a search step one block too long (calibration row), the step resistor
+drawn at half its width (vsw row), and a missing via in the drawn core (LVS
+of `signoff/oradet_core.toml`).
 
 ## Setting up
 
 You need the SKY130 PDK under `PDK_ROOT`, ngspice 45 with d_cosim, Icarus
-Verilog, Verilator, Python 3 with numpy and pytest, and `signoff`, the
+Verilog, Verilator, Magic, Netgen, KLayout, Python 3, and `signoff`, the
 project's sign-off tool. `signoff run` ends with one verdict line, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make sim` | whole-circuit resonance at tt and the plot `doc/resonance_tt.png` (needs matplotlib) |
+| `make sim` | whole-circuit resonance at tt and the plot `doc/resonance_tt.png` |
 | `make test` | what CI runs: pytest, then `signoff run` on each configuration in `signoff/` |
 | `make ctrl-bench` | the Icarus bench of the control logic |
-| `make hf-threshold` | the 155 MHz threshold bench at ss_cold |
+| `make layout` | the sensor core's layout into `build/layout/` (`make layout-png` redraws its picture) |
+| `make step-check` | the deciding benches at half their step limit, recorded in `doc/records/` |
+| `make mismatch-corners` | the offset bench's 30 seeds at ss_cold and ff_hot, recorded |
+| `make crossings` | the shortest block benches at the crossings of the ranges (`sweeps/crossings.toml`), recorded |
+| `make temperature-drift` | calibration at one end of the temperature range and Vsw at the other, recorded |
 
+Both `make sim` and `make test` first install the Python packages in
+`requirements.txt`.
 `.ci/run` installs what it uses, runs `make test` and prints the open items.
 
 ## Documents

@@ -68,18 +68,28 @@ and the latency bench waits for each release sequence to finish.
 
 With a 10 ps step limit a whole-circuit run cost about 0.52 s of one core per
 nanosecond, which put the calibration bench over 5 minutes. A 40 ps limit
-gives about 0.28 s/ns with the same latch decisions in a 150 ns comparison.
-The whole-circuit benches use 40 ps. The core-only benches (trip, planted)
-keep 5 ps because their figures are thresholds of a few millivolts.
+gave about 0.28 s/ns, but it moved the calibrated code (see "Step limit that
+moved the code" below), so the whole-circuit benches now use 20 ps.
 
 ## Charge on the virtual rails at the off edge
 
-Switching seven segments off at once puts about 15 pC on the virtual rails at
-tt (11 pC at ss_cold, 19 pC at ff_hot), against the 4 pC budget. The charge
-comes from the overlap and channel charge of the sleep arrays, not from the
-driver. A compensating capacitor from each header gate to VSSV and each
-footer gate to VDDV (about 8 pF in all) would cancel most of it. It is not
-built yet and stands in the pending list.
+Switching the seven dynamic segments off at once put 15.0 pC on the virtual
+rails at tt (11.1 pC at ss_cold, 19.3 pC at ff_hot) in the driver bench on the
+schematic, against the 4 pC budget. Per segment, 1.64 pC came from the
+header's drain-side channel and overlap charge and 0.51 pC from the footer's.
+Each driver slice now carries a dummy pfet from the footer gate to VDDV and a
+dummy nfet from the header gate to VSSV, each half a segment of the array it
+cancels, with drain and source tied. A half-size dummy takes the whole channel
+and overlap charge that the segment splits between its two terminals, so it
+follows the arrays over process and temperature, which a MIM capacitor of one
+size would not (that left about 4 pC at the corner extremes). The same bench
+now reads -0.03, -0.11 and -0.09 pC. The gate drivers were enlarged for the
+extra load, so the off time grew from 0.46 to 0.49 ns at tt and from 0.61 to
+0.64 ns at ss_cold. The header dummies draw their charge from VDD, which now
+dips to 1.69 V at tt and 1.53 V at ss_cold for about a nanosecond at the off
+edge (1.756 and 1.585 V before), while the rail difference moves only in the
+damping direction. With its default step the bench's charge integral was off
+by up to 1.2 pC, so its step is now limited to 20 ps.
 
 ## Control logic timing at 620 MHz
 
@@ -116,13 +126,15 @@ NOR latch. The ramp up and the ramp down then agree, with a band of about
 
 ## Latency at ss_cold, second attempt: the threshold at 155 MHz
 
-To find why the first overshoot is missed, `make hf-threshold` drives the
+To find why the first overshoot is missed, a 155 MHz threshold bench drove the
 core alone at ss_cold (code 3, step in) with 30 ns bursts of a 155 MHz sine
 on both filter inputs. Neither sampler trips at 30, 40 or 50 mV amplitude,
-and both trip at 60 mV (schematic, `benches/hf_threshold.spice`). The
-threshold the same core shows to a slow ramp is 23 mV. At 155 MHz the sensor
-therefore needs about 2.5 times its DC threshold, and the first overshoot of
-the burst (40 mV) stays below it. A scratch deck of the same core, not kept in the
+and both trip at 60 mV (schematic, the 155 MHz threshold bench of that
+time). The 23 mV that the core showed to a slow ramp was read at code 7 in
+the trip bench, so this compared two codes and does not show that the sensor
+needs 2.5 times its DC threshold at 155 MHz. At code 3, the code that the
+whole circuit then used at ss_cold, the slow-ramp threshold was itself above
+40 mV ("Search on filters still charging" below). A scratch deck of the same core, not kept in the
 project, showed the VDL-minus-CDL supply difference following the input with
 a gain of about 0.85 (schematic, ss_cold), so most of the loss is in the
 lines and samplers, not the filters. The next step is to measure
@@ -156,3 +168,102 @@ a difference of two ramps on the same input, so a circuit slip can only move
 it by breaking the ramp, which voids the run. The circuit fault is now a
 step resistor drawn at half its width, aimed at the vsw row (Vsw about
 41 mV at tt).
+
+## Search on filters still charging
+
+The whole circuit calibrated to codes 6, 3 and 1 at tt, ss_cold and ff_hot,
+and the core-alone trip bench to 6, 7 and 3 (signoff run of the first whole
+circuit, schematic). At ss_cold the search judged its first bits about 60 ns
+after reset release, while C_CDL and the bypass across R_VDL were still
+charging from 0 V with time constants of 16 to 25 ns, and the calibration
+bench with reset released at 400 ns landed at code 7. The trip bench started
+on settled filters, so its Vsw of 23.4 mV judged a code the circuit never
+used. The fix is a precharge (pfet switches across R_CDL and R_VDL, driven by
+the new `precharge_n` output of `oradet_ctrl`) with equal filter time
+constants, and a trip bench that starts as the whole circuit does.
+
+## Package ring at power-up
+
+With the precharge in, the calibration bench at tt still landed at code 7
+with reset released at 10 ns and at code 8 with reset released at 400 ns
+(scratch runs of the same schematic and code). The bench's 5 ns supply ramp
+rings the package tank: VDDV reached 2.36 V at 10 ns and still rang by 10 to
+20 mV at 155 MHz at 60 ns, when the first search bit is judged, and the VDL
+follows that ring while the CDL does not. The trip bench's ideal rail showed
+no ring and landed at 8. Calibration needs a quiet supply, so every bench now
+releases reset at 100 ns, 95 ns after the ramp, when the ring has decayed by
+more than e^-7, and the datasheet asks the same of the system.
+
+## Step limit that moved the code
+
+At ff_hot the calibration bench landed at code 1 with a 40 ps step limit and
+at code 3 with 20 ps and 10 ps (scratch runs of the first precharge version,
+schematic), at the same run time for 40 ps and 20 ps. The whole-circuit
+benches now use 20 ps, and 10 ps gives the same codes at tt and ff_hot (7 and
+6, calibration bench). The core-alone benches keep 5 ps. `make step-check`
+reruns the deciding benches at half their step limit.
+
+## Offset read after a restarted co-simulation
+
+The first trip bench of the new start read the pre-trim offset in a second
+transient after `reset`, with the pins strapped at mid code. The co-simulated
+logic does not survive the reset, and ngspice's warning about its missing
+inputs and outputs voided the run in signoff. The bench now asserts the
+logic's reset once the calibrated thresholds are read, which puts the code
+back at 8 with the step bypassed and the precharge off, and reads the offset
+in the same transient.
+
+## Filter corners over code and corner
+
+The filter bench (schematic) puts the CDL corner at 12.7, 9.0 and 7.2 MHz at
+codes 0, 8 and 15 at tt, 8.5, 5.9 and 4.6 MHz at ss_cold, and 17.0, 12.1 and
+9.8 MHz at ff_hot, against 10 MHz within 30%. The VDL corner with the step in
+is 678, 469 and 899 MHz. The trim alone moves R_CDL from 0.71 to 1.27 of its
+mid-code value, and the gate-grounded MOS resistor moves by a factor of 1.6
+between ss_cold and ff_hot. Holding both needs either capacitor sections
+switched with the code and a gate bias that tracks the MOS resistance to a
+poly reference, or a larger fixed part, which the 1.62 V headroom does not
+allow. Not fixed yet.
+
+## Falling-wave sampler above the rising one
+
+After calibration the falling-wave sampler trips at 30.0 mV against 19.7 mV
+for the rising one at tt (22.6 and 17.1 mV at ss_cold, 31.6 and 21.1 mV at
+ff_hot, trip bench, schematic). The band bench at tt reads 26.7 and 44.6 mV
+for a 155 MHz sine, so at most phases only the rising sampler catches a
+40 mV overshoot. The rising sampler takes its clock and data from the line's
+second output buffer, the falling one from the first, whose edge is slower
+and more heavily loaded, which is the likely cause. Not fixed yet.
+
+## First layout of the core
+
+The first drawn core passed DRC in KLayout and Magic, but LVS refused the
+schematic's 5 ohm wire resistor in `oradet_bias`, which is now gone (the
+reference resistor lands on the diode node directly). With that change the
+extracted core tripped at the wrong sign: the arbiter's shared routing put
+47 fF on cdl against 37 fF on vdl, and 62 fF on cdlb against 52 fF on vdlb,
+and at about 0.5 ps/mV 10 fF is worth more than 30 mV. The samplers are being
+moved so every matched pair of nets is drawn alike.
+
+## Line and sampler mismatch
+
+The offset bench with 30 seeds at tt (core alone at mid code, step bypassed,
+schematic) gave a standard deviation of 21.9 mV for the rising-wave sampler and
+18.8 mV for the falling one, with means of +6.7 and +10.0 mV, and two seeds
+whose rising offset lay beyond -60 mV. The trim nulls about 26 mV either
+side of mid range, and the plan's budget was 7 mV of sigma. The switching
+devices of each line stage are minimum size (0.42/0.15) and the line is not
+starved at every corner, so their threshold mismatch reaches the delay.
+Larger switching and starving devices in the lines, and larger sampler
+inputs, are the next attempt.
+
+## Latency at ss_cold, third attempt: the calibrated code
+
+With the precharge, the reset released after the package ring and the
+centred filter drops, the whole circuit calibrates to code 8 at ss_cold
+(calibration and trip benches) instead of code 3, where Vsw had been above
+40 mV. The latency bench then reads 2.17 ns at burst phase 0 and 2.59 ns at
+phase 4 (schematic, one run a phase at ss_cold), against 9.61 ns before, so
+the first overshoot of the burst is now caught. The shorter line and equal
+sampler thresholds that the second attempt proposed were not needed for this
+row.

@@ -2,10 +2,16 @@
 .include $ROOT/benches/package.spice
 
 * set event times
-.param tsl=2n tw=200n tp=26n trel=1.6n tedge=100p
-.param td0={tw + 6*tp + 60n}
+* The wake release follows the control logic's gaps of 8, 4, 2, 1, 1 and 1
+* rounds of 16 cycles, and the release charge is taken there. The release
+* after the decision only clears the latches for the later checks, so its
+* pulses are one round apart to keep the run short.
+.param tsl=2n tw=150n tp=26n trel=1.6n tedge=100p
+.param tround={16/620e6}
+.param o1={8*tround} o2={12*tround} o3={14*tround} o4={15*tround} o5={16*tround} o6={17*tround}
+.param td0={tw + o6 + 100n}
 .param tr1={td0 + tp}
-.param tb={td0 + 270n}
+.param tb={tr1 + 6*tp + 30n}
 .param ts={tb + 25n}
 .param tend={ts + 12n}
 
@@ -52,20 +58,20 @@ Vdc dc_s 0 pwl(0 0 {td0} 0 {td0+tedge} {vdd} {td0+1.3n} {vdd} {td0+1.3n+tedge} 0
 Rdc dc_s dc_i 1k
 Xdc dc_i decision VDDV VSSV bench_buffer
 
-* release one segment every tp after wake and again after the decision
+* release the segments after wake and again after the decision
 Vr0 r0_s 0 pwl(0 0 {tw} 0 {tw+tedge} {vdd} {tw+trel} {vdd} {tw+trel+tedge} 0
 + {tr1} 0 {tr1+tedge} {vdd} {tr1+trel} {vdd} {tr1+trel+tedge} 0)
-Vr1 r1_s 0 pwl(0 0 {tw+tp} 0 {tw+tp+tedge} {vdd} {tw+tp+trel} {vdd} {tw+tp+trel+tedge} 0
-+ {tr1+tp} 0 {tr1+tp+tedge} {vdd} {tr1+tp+trel} {vdd} {tr1+tp+trel+tedge} 0)
-Vr2 r2_s 0 pwl(0 0 {tw+2*tp} 0 {tw+2*tp+tedge} {vdd} {tw+2*tp+trel} {vdd} {tw+2*tp+trel+tedge} 0
+Vr1 r1_s 0 pwl(0 0 {tw+o1} 0 {tw+o1+tedge} {vdd} {tw+o1+trel} {vdd} {tw+o1+trel+tedge} 0
++ {tr1+1*tp} 0 {tr1+1*tp+tedge} {vdd} {tr1+1*tp+trel} {vdd} {tr1+1*tp+trel+tedge} 0)
+Vr2 r2_s 0 pwl(0 0 {tw+o2} 0 {tw+o2+tedge} {vdd} {tw+o2+trel} {vdd} {tw+o2+trel+tedge} 0
 + {tr1+2*tp} 0 {tr1+2*tp+tedge} {vdd} {tr1+2*tp+trel} {vdd} {tr1+2*tp+trel+tedge} 0)
-Vr3 r3_s 0 pwl(0 0 {tw+3*tp} 0 {tw+3*tp+tedge} {vdd} {tw+3*tp+trel} {vdd} {tw+3*tp+trel+tedge} 0
+Vr3 r3_s 0 pwl(0 0 {tw+o3} 0 {tw+o3+tedge} {vdd} {tw+o3+trel} {vdd} {tw+o3+trel+tedge} 0
 + {tr1+3*tp} 0 {tr1+3*tp+tedge} {vdd} {tr1+3*tp+trel} {vdd} {tr1+3*tp+trel+tedge} 0)
-Vr4 r4_s 0 pwl(0 0 {tw+4*tp} 0 {tw+4*tp+tedge} {vdd} {tw+4*tp+trel} {vdd} {tw+4*tp+trel+tedge} 0
+Vr4 r4_s 0 pwl(0 0 {tw+o4} 0 {tw+o4+tedge} {vdd} {tw+o4+trel} {vdd} {tw+o4+trel+tedge} 0
 + {tr1+4*tp} 0 {tr1+4*tp+tedge} {vdd} {tr1+4*tp+trel} {vdd} {tr1+4*tp+trel+tedge} 0)
-Vr5 r5_s 0 pwl(0 0 {tw+5*tp} 0 {tw+5*tp+tedge} {vdd} {tw+5*tp+trel} {vdd} {tw+5*tp+trel+tedge} 0
+Vr5 r5_s 0 pwl(0 0 {tw+o5} 0 {tw+o5+tedge} {vdd} {tw+o5+trel} {vdd} {tw+o5+trel+tedge} 0
 + {tr1+5*tp} 0 {tr1+5*tp+tedge} {vdd} {tr1+5*tp+trel} {vdd} {tr1+5*tp+trel+tedge} 0)
-Vr6 r6_s 0 pwl(0 0 {tw+6*tp} 0 {tw+6*tp+tedge} {vdd} {tw+6*tp+trel} {vdd} {tw+6*tp+trel+tedge} 0
+Vr6 r6_s 0 pwl(0 0 {tw+o6} 0 {tw+o6+tedge} {vdd} {tw+o6+trel} {vdd} {tw+o6+trel+tedge} 0
 + {tr1+6*tp} 0 {tr1+6*tp+tedge} {vdd} {tr1+6*tp+trel} {vdd} {tr1+6*tp+trel+tedge} 0)
 Rr0 r0_s r0_i 1k
 Rr1 r1_s r1_i 1k
@@ -193,25 +199,25 @@ meas tran ds_one avg v(VSSV) from=$&t_o0 to=$&t_o1 >> meas.log
 let dv_one = -999
 meas tran dv_one avg vdiff from=$&t_o0 to=$&t_o1 >> meas.log
 
-* measure the rebound above the final all-on level
-let t_f0 = t_last + 50n
-let t_f1 = t_last + 60n
+* measure the rebound above the final all-on level over the wake release
+let t_f0 = t_dec - 6n
+let t_f1 = t_dec - 1n
 let v_final = -999
 meas tran v_final avg vdiff from=$&t_f0 to=$&t_f1 >> meas.log
 let v_peak = -999
-meas tran v_peak max vdiff from=$&t_rel to=$&t_f1 >> meas.log
+meas tran v_peak max vdiff from=$&t_wake to=$&t_f1 >> meas.log
 
 * time the turn-on ramp of one segment
 let th_on = -999
-meas tran th_on when v(hg0)=$&hi fall=1 td=$&t_rel >> meas.log
+meas tran th_on when v(hg0)=$&hi fall=1 td=$&t_wake >> meas.log
 let tl_on = -999
-meas tran tl_on when v(hg0)=$&lo fall=1 td=$&t_rel >> meas.log
+meas tran tl_on when v(hg0)=$&lo fall=1 td=$&t_wake >> meas.log
 let fl_on = -999
-meas tran fl_on when v(fg0)=$&lo rise=1 td=$&t_rel >> meas.log
+meas tran fl_on when v(fg0)=$&lo rise=1 td=$&t_wake >> meas.log
 let fh_on = -999
-meas tran fh_on when v(fg0)=$&hi rise=1 td=$&t_rel >> meas.log
+meas tran fh_on when v(fg0)=$&hi rise=1 td=$&t_wake >> meas.log
 
-* integrate the charge on the virtual rails at the off edge and each release
+* integrate the charge on the virtual rails at the off edge and each wake release
 let t_q0 = t_dec - 0.5n
 let t_q1 = t_dec + 8n
 let qv_off = -999
@@ -219,11 +225,13 @@ meas tran qv_off integ i(Vqv) from=$&t_q0 to=$&t_q1 >> meas.log
 let qs_off = -999
 meas tran qs_off integ i(Vqs) from=$&t_q0 to=$&t_q1 >> meas.log
 let q_on = 0
-foreach k 0 1 2 3 4 5 6
+let t_next = t_dec
+foreach k 6 5 4 3 2 1 0
   let tq$k = -999
-  meas tran tq$k when v(release$k)=$&mid rise=1 td=$&t_dec >> meas.log
+  meas tran tq$k when v(release$k)=$&mid rise=1 >> meas.log
   let t_q0 = tq$k - 0.5n
-  let t_q1 = tq$k + 24n
+  let t_q1 = t_next - 0.5n
+  let t_next = tq$k
   let qv$k = -999
   meas tran qv$k integ i(Vqv) from=$&t_q0 to=$&t_q1 >> meas.log
   let qs$k = -999

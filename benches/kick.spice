@@ -31,19 +31,21 @@ XMk decision kick_g vdd_ref vdd_ref sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 a
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(VDDV) v(VSSV) v(decision) v(done) v(damp) v(vdd_ref)
-tran 10p 710.3226n 0 $&tmax
+save v(VDDV) v(VSSV) v(decision) v(done) v(damp) v(vdd_ref) v(x1.release0)
+tran 10p 1010n 0 $&tmax
 let vrail = v(VDDV) - v(VSSV)
 let decision = v(decision)
 wrdata kick.txt vrail decision
 meas tran t_done when v(done)=0.9 rise=1
 meas tran damp_on when v(damp)=0.9 rise=1 from=410.3226n
 meas tran damp_off when v(damp)=0.9 fall=1 from=412.3226n
+meas tran t_return when v(x1.release0)=0.9 rise=1 from=412.3226n
 let vddval = v(vdd_ref)[0]
 echo "vdd $&vddval" > marks.txt
 echo "quiet_from 390.3226e-9" >> marks.txt
 echo "quiet_to 409.3226e-9" >> marks.txt
 echo "kick 413.3226e-9" >> marks.txt
-echo "to 710.3226e-9" >> marks.txt
+echo "return_from $&t_return" >> marks.txt
+echo "to 1010e-9" >> marks.txt
 .endc
 .end

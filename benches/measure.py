@@ -351,7 +351,9 @@ def kick(folder, marks):
     start, stop = mark(marks, "kick"), mark(marks, "to")
     table = read_table(folder, "kick.txt", ["vrail", "decision"])
     quiet = mean(table, "vrail", mark(marks, "quiet_from"), mark(marks, "quiet_to"))
-    _, samples = window(table, "vrail", start, stop)
+
+    # Take the rebound while the segments return, after the off edge has rung out
+    _, samples = window(table, "vrail", mark(marks, "return_from"), stop)
     return {
         "pulses_after_kick": rising_edges(table, "decision", vdd, start, stop),
         "rebound_mv": (samples.max() - quiet) * 1e3,

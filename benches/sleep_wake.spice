@@ -13,10 +13,10 @@
 .csparam tmax = {tmax}
 .param tref = 100n
 .param trst = 160n
-.param tsleep = 450n
-.param twake = 550n
-.param tburst = 870n
-.param tend = 930n
+.param tsleep = 440n
+.param twake = 540n
+.param tburst = 1170n
+.param tend = 1225n
 .csparam tref = {tref}
 .csparam tsleep = {tsleep}
 .csparam twake = {twake}

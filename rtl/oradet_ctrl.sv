@@ -66,15 +66,18 @@ module oradet_ctrl (
     logic [7:0] quiet;
     logic       quiet_restart;
     logic       quiet_clear;
+    logic [6:0] rounds;
 
     logic step_end_soon;
     logic settle_end_soon;
     logic slot_end_soon;
+    logic round_end_soon;
     logic wake_end_soon;
     logic step_end;
     logic last_step;
     logic settle_end;
     logic slot_pulse;
+    logic round_pulse;
     logic last_slot;
     logic wake_search;
     logic wake_release;
@@ -102,10 +105,11 @@ module oradet_ctrl (
                 block <= {block[6:0], block[7]};
         end
 
-    // Count release slots of 16 cycles
+    // Count release rounds of 16 cycles
     // quiet is a Johnson counter, so that its clear, which a decision must
     // reach in one cycle, loads only eight flops. A decision, or a damp with
-    // no decision seen, restarts the quiet wait.
+    // no decision seen, restarts the quiet wait. A release slot lasts one or
+    // more rounds, and rounds holds those still to run in the current slot.
     assign quiet_clear = quiet_restart | (decided & listening) | (damped & idle);
 
     always_ff @(posedge clk or negedge reset_n)
@@ -121,11 +125,13 @@ module oradet_ctrl (
             step_end_soon   <= 1'b0;
             settle_end_soon <= 1'b0;
             slot_end_soon   <= 1'b0;
+            round_end_soon  <= 1'b0;
             wake_end_soon   <= 1'b0;
         end else begin
             step_end_soon   <= tick[5] & block[4] & searching & !asleep;
             settle_end_soon <= tick[5] & block[0] & settling  & !asleep;
-            slot_end_soon   <= quiet[5] & !quiet[4] & releasing & !asleep & !decided;
+            slot_end_soon   <= quiet[5] & !quiet[4] & releasing & !asleep & !decided & !rounds[0];
+            round_end_soon  <= quiet[5] & !quiet[4] & releasing & !asleep & !decided & rounds[0];
             wake_end_soon   <= tick[5] & block[7] & waking    & !asleep;
         end
 
@@ -135,6 +141,7 @@ module oradet_ctrl (
             last_step     <= 1'b0;
             settle_end    <= 1'b0;
             slot_pulse    <= 1'b0;
+            round_pulse   <= 1'b0;
             last_slot     <= 1'b0;
             wake_search   <= 1'b0;
             wake_release  <= 1'b0;
@@ -145,11 +152,13 @@ module oradet_ctrl (
             last_step     <= step_end_soon & !asleep & probe[0];
             settle_end    <= settle_end_soon & !asleep;
             slot_pulse    <= slot_end_soon & !asleep & !decided & !slot[7];
+            round_pulse   <= round_end_soon & !asleep & !decided;
             last_slot     <= slot_end_soon & !asleep & !decided & slot[7];
             wake_search   <= wake_end_soon & !asleep & !done;
             wake_release  <= wake_end_soon & !asleep & done;
             timer_hold    <= asleep | step_end_soon | settle_end_soon | wake_end_soon;
-            quiet_restart <= !asleep & ((slot_end_soon & !decided) | (wake_end_soon & done));
+            quiet_restart <= !asleep & (((slot_end_soon | round_end_soon) & !decided)
+                                        | (wake_end_soon & done));
         end
 
     // Collect the verdict over the last block of each step
@@ -225,6 +234,22 @@ module oradet_ctrl (
             slot <= 8'd1;
         else if (slot_pulse)
             slot <= slot << 1;
+
+    // Lengthen the first release slots
+    // The first releases lift the rail most, so the gaps before releases 1,
+    // 2 and 3 last 8, 4 and 2 rounds, about one on-ramp of the segment
+    // before, and the later gaps one round. The load follows the slot that
+    // is ending.
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n)
+            rounds <= 7'b0000000;
+        else if (!releasing || decided)
+            rounds <= 7'b0000000;
+        else if (slot_pulse)
+            rounds <= ({7{slot[0]}} & 7'b1111111) | ({7{slot[1]}} & 7'b0000111)
+                    | ({7{slot[2]}} & 7'b0000001);
+        else if (round_pulse)
+            rounds <= rounds >> 1;
 
     // Drive the release lines
     // Every line is held high from reset until calibration ends, so that all

@@ -232,7 +232,7 @@ def ripple(folder, crossings, marks=None, names=("time", "v(decision)")):
     write_marks(folder, marks or {"vdd": vdd, "from": 20 * NS, "to": 340 * NS})
 
 
-def kick(folder):
+def kick(folder, returns=52 * NS):
     vdd = 1.8
     end = 170 * NS
     rail = vdd - 5 * MV
@@ -247,7 +247,7 @@ def kick(folder):
     decision = pulses(vdd, [45 * NS, 80 * NS, 155 * NS], end)
     write_table(folder, "kick.txt", {"v(vrail)": vrail, "v(decision)": decision}, end, dense)
     write_marks(folder, {"vdd": vdd, "quiet_from": 10 * NS, "quiet_to": 40 * NS,
-                         "kick": 50 * NS, "to": 150 * NS})
+                         "kick": 50 * NS, "return_from": returns, "to": 150 * NS})
 
 
 def make(root):
@@ -273,6 +273,7 @@ def make(root):
     ripple(case("ripple_count"), [15, 50, 120, 300, 350])
     ripple(case("ripple_quiet"), [10, 350])
     kick(case("kick"))
+    kick(case("kick_late_return"), returns=60 * NS)
 
     # Cases that must fail
     resonance(case("bad_no_adaptive"), 1.8, (45 * MV, 70 * MV, 100 * MV),

@@ -44,6 +44,7 @@ KNOWN = [
     ("ripple_count", "ripple", {"damp_pulses": 3}),
     ("ripple_quiet", "ripple", {"damp_pulses": 0}),
     ("kick", "kick", {"pulses_after_kick": 1, "rebound_mv": 12}),
+    ("kick_late_return", "kick", {"pulses_after_kick": 1, "rebound_mv": 0}),
 ]
 
 BROKEN = [

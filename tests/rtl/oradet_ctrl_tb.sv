@@ -8,6 +8,16 @@ module oradet_ctrl_tb;
     localparam int WAKE_WAIT   = 64;
     localparam int SLOT        = 16;
 
+    // Cycles from release pulse n-1 to pulse n
+    function automatic int release_gap(input int n);
+        case (n)
+            1:       return 8*SLOT;
+            2:       return 4*SLOT;
+            3:       return 2*SLOT;
+            default: return SLOT;
+        endcase
+    endfunction
+
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
     logic       decision;
@@ -218,7 +228,7 @@ module oradet_ctrl_tb;
         check(quiet >= 48, "sequencer did not return to idle with arm high");
     endtask
 
-    // Check k pulses from first, in order 0..6, 16 cycles apart
+    // Check k pulses from first, in order 0..6, with the release gaps
     task automatic check_pulse_train(input int first, input int count, input string label);
         check(pulse_count >= first + count,
               $sformatf("%s: %0d release pulses, expected %0d", label, pulse_count - first, count));
@@ -226,8 +236,9 @@ module oradet_ctrl_tb;
             check(pulse_index[n] == (n - first) % 7,
                   $sformatf("%s: pulse %0d released segment %0d", label, n - first, pulse_index[n]));
             if (n > first && (n - first) % 7 != 0)
-                check(pulse_cycle[n] - pulse_cycle[n - 1] == SLOT,
-                      $sformatf("%s: pulses %0d cycles apart", label, pulse_cycle[n] - pulse_cycle[n - 1]));
+                check(pulse_cycle[n] - pulse_cycle[n - 1] == release_gap((n - first) % 7),
+                      $sformatf("%s: pulses %0d and %0d %0d cycles apart", label, (n - first - 1) % 7,
+                                (n - first) % 7, pulse_cycle[n] - pulse_cycle[n - 1]));
         end
     endtask
 
@@ -301,6 +312,8 @@ module oradet_ctrl_tb;
         end
         check(pulse_count == first + 7, "extra release pulses");
         check(latch === 7'h00, "segments left off after the release");
+        if (pulse_count >= first + 7)
+            $display("release_cycles = %0d", pulse_cycle[first + 6] - quiet_start);
 
         // Decision during the quiet wait restarts it
         $display("quiet wait restart");
@@ -347,6 +360,30 @@ module oradet_ctrl_tb;
             end
         join
         check_pulse_train(first + 3, 7, "restarted release");
+
+        // Decision in the long gap after the first release
+        $display("decision in the first gap");
+        first = pulse_count;
+        pulse_decision(2);
+        wait (pulse_count == first + 1);
+        repeat (50) @(negedge clk);
+        check(latch === 7'h7E, $sformatf("latches %b in the first gap", latch));
+        check(arm === 1'b1, "arm low in the first gap");
+        fork
+            pulse_decision(2);
+            arm_drop_cycles(1'b1, drop);
+        join
+        check(drop >= 0 && drop <= 3, $sformatf("arm dropped %0d cycles after a decision in the gap", drop));
+        check(latch === 7'h7F, "decision in the gap did not switch every segment off");
+        quiet_start = cycle;
+        wait (pulse_count == first + 2);
+        check(pulse_index[first + 1] == 0, "release did not restart from segment 0 after the gap");
+        check(pulse_cycle[first + 1] - quiet_start >= SLOT && pulse_cycle[first + 1] - quiet_start <= SLOT + 4,
+              $sformatf("restarted release %0d cycles after the decision in the gap",
+                        pulse_cycle[first + 1] - quiet_start));
+        wait_idle(600);
+        check_pulse_train(first + 1, 7, "release after the gap");
+        check(pulse_count == first + 8, $sformatf("%0d pulses around the gap", pulse_count - first));
 
         // Short decision that the synchroniser misses
         $display("short damp pulse");

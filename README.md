@@ -128,10 +128,15 @@ R_step into the VDL path, waits 8 cycles and raises `arm` and `done`, about
 awake.
 
 A decision while armed sets the hold latches of all seven dynamic segments at
-once. The logic waits for 16 quiet cycles and then pulses one release line
-every 16 cycles. `arm` is low only while every segment is held off, so a new
+once. The logic waits for 16 quiet cycles and then releases the segments one
+at a time, with tapered gaps of 128, 64, 32, 16, 16 and 16 cycles, about
+465 ns from the first pulse to the last. Each segment's gates are pulled
+quickly to the array's threshold and then ramped on through a sink sized for
+that segment, slowest for the first (about 220 ns), so the rail rises slowly
+enough that the sensor does not read a release as an overshoot, even after a
+40 mA load step. `arm` is low only while every segment is held off, so a new
 decision during the release switches them all off again and restarts the
-wait. The driver's `damp` output is synchronised into the logic too, so a
+sequence from the first segment. The driver's `damp` output is synchronised into the logic too, so a
 decision pulse too short for the synchroniser still starts the release.
 
 In sleep every segment is off, the filters are precharged and `decision` is
@@ -163,6 +168,7 @@ records in `tests/cases/` (written by `tests/make_cases.py`).
 | kick | calibration, then one forced DAMP pulse on a quiet rail |
 | sleep_wake | a burst with damping blocked, calibration, 100 ns of sleep, wake, the release, then the burst with damping |
 | driver | driver and sleep arrays with the package: off time, on resistance, release and off-edge charge, wake |
+| step_40ma | calibration, then a 40 mA load step with 100 ps edges: time until every segment is back on, decisions in the last 200 ns |
 | ctrl_rtl | the Icarus bench of `oradet_ctrl` (`make ctrl-bench`) |
 
 Every bench that judges the sensor's decisions takes its transient step

@@ -267,3 +267,44 @@ phase 4 (schematic, one run a phase at ss_cold), against 9.61 ns before, so
 the first overshoot of the burst is now caught. The shorter line and equal
 sampler thresholds that the second attempt proposed were not needed for this
 row.
+
+## Release read as an overshoot under a 40 mA step
+
+A 40 mA load step (49 mA in all) with 100 ps edges on the bench package
+locked DAMP on at tt: 20 decisions after the step, 5 in the last 200 ns, the
+segments never came back and VDL minus CDL peaked 34 mV above its quiet value
+(40 mA step bench, schematic, the landed driver and logic). Each release,
+one segment to two first, lifted the rail faster than the 10 MHz CDL filter
+follows. The release is now tapered in the logic (gaps of 8, 4, 2, 1, 1 and
+1 rounds of 16 cycles) and in the driver (each gate pulled to the array's
+threshold, then ramped through a sink sized for its segment). The same bench
+reads 508.9 ns to the last segment on at tt and 502.7 ns at ff_hot, with no
+decision in the last 200 ns.
+
+## Constant-current ramps that stalled or ran out of headroom
+
+A 12 uA sink alone left segment 0's header gate at 0.30 V against leakage at
+ff_hot, short of the 10% mark (0.20 V). A mirror of a small replica of the
+array now adds pull as the segment turns on. A clamp first biased two pfet
+thresholds below VDD ran out of room at 1.62 V, so at ss_cold the gate
+stopped 0.3 V short of the array's threshold; the replica now stops the
+fast puller instead. Sinks of L = 2 um put about 20 pF on their bias behind
+107 kohm, which took about 2 us to settle and gave 714 ns at tt; L = 0.5 um
+sinks settle in 50 ns. The replica branches draw 1.0, 0.58 and 1.5 mA at tt,
+ss_cold and ff_hot with every segment on, after a 70 uA limiter brought
+ff_hot down from 3.6 mA. That standing current is not yet reduced.
+
+## Hold latch that a release pulse could not clear at ss_cold
+
+At ss_cold the segments never came back after the 40 mA step, nor after a
+forced pulse in a kick run to 1010 ns (scratch runs, schematic): a one-cycle
+release pulse could not pull `held_b` up through three stacked 1 um pfets.
+They are now 3 um, which clears the latch in the scratch run and gives
+516.2 ns to the last segment on after the step.
+
+## Rebound window that caught the off edge
+
+With the slower release, the kick bench read 8.06 mV of rebound at ff_hot,
+but the peak came 3 ns after the forced pulse, from the off edge ringing, and
+the rise during the return was 0.59 mV. The rebound is now taken from the
+first release pulse on, which is what the row describes.

@@ -212,7 +212,11 @@ core-alone decks beside it. Each case below was seen in a run.
        lifted the rail by up to 40 mV in a few nanoseconds, which the sensor
        read as an overshoot.
      - blocker
-     - A tapered, slower release (see the review below, D2).
+     - The release is tapered. After the 16 quiet cycles the logic releases
+       the segments with gaps of 128, 64, 32, 16, 16 and 16 cycles, and each
+       driver slice pulls its gates quickly to the array's threshold, then
+       ramps them through a sink sized for that segment, slowest for the
+       first. Turn-off is unchanged.
      - 40 mA step bench, rows ``step_recovery`` and ``step_quiet``.
    * - C3
      - At ss_cold the starving pfets sit about 1.2 V below the line supply and
@@ -221,6 +225,9 @@ core-alone decks beside it. Each case below was seen in a run.
      - serious
      - Not fixed yet. The band bench now measures each sampler's threshold
        for a 155 MHz sine at eight phases over the clock period, and 600 MHz.
+       A first resized line closed the gap between the polarities and cut
+       the offset spread to 4.5 mV, but drew four times the current, slowed
+       the line and moved Vsw, so it was not kept (``doc/failures.md``).
      - band bench, row ``band_155mhz``.
    * - C4
      - The whole circuit landed at code 1 at ff_hot, with no room for
@@ -281,7 +288,9 @@ entered here with what was done.
      - Overlapping linear gate ramps still lift the rail at about 0.7 mV/ns at
        49 mA, and a release at 0.5 mV/ns without overlap takes about 630 ns.
      - serious
-     - Gates driven quickly to threshold, then tapered ramps without overlap.
+     - Gates driven quickly to threshold by a puller that a replica of the
+       array stops, then ramped by a sink sized for each segment, with
+       tapered gaps between the release pulses.
      - 40 mA step bench.
    * - D3
      - A burst during the release must restart it from the first segment.

@@ -42,40 +42,55 @@ and falling-edge samplers.
 ## Results
 
 Figures are from `signoff run signoff/oradet.toml` on the schematic
-(transistors, with estimated wire loads; no block is drawn yet), run on
-2026-12-23. The binding limits are the specification's. The rows on the
-planted offset, the quiet cycles after done, the kick, the driver and the
-control cases are the project's own. Rows that miss are listed in
-`signoff/pending` with their reasons.
+(transistors with estimated wire loads), run on 2026-12-24 at the commit that
+added the pending list, unless a row names another run. The binding limits
+are the specification's; the other rows are the project's own. Rows that miss
+are listed in `signoff/pending` with their reasons. The drawn core is checked
+in its own configuration (below) but is not yet what these benches simulate,
+so the vsw and latency rows, which name the extracted sensor, are judged on
+the schematic.
 
 | row | figure | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| damping, main_function_typical | resonance.reduction_pct (%) | at least 20 | 62.3 | 36.0 | 60.2 | met |
-| (reference) | resonance.pp_adaptive_mv / pp_forced_mv | | 92.9 / 246.1 | 141.7 / 221.4 | 101.5 / 255.0 | |
+| damping, main_function_typical | resonance.reduction_pct (%) | at least 20 | 63.1 | 60.8 | 56.7 | met |
+| (reference) | resonance.pp_adaptive_mv / pp_forced_mv | | 93.1 / 252.2 | 89.6 / 228.4 | 112.4 / 259.7 | |
 | loop_stability | resonance.pulses_after_stop | at most 0 | 0 | 0 | 0 | met |
-| vsw | trip.vsw_error_mv | -8 to 8 | -0.4 | 3.4 | 1.2 | met on the schematic; the row asks for the extracted sensor |
-| (per polarity) | trip.vsw_rise_mv / vsw_fall_mv | | 19.6 / 28.6 | 23.4 / 27.7 | 21.2 / 33.2 | |
-| offset_pre | trip.offset_pre_mv | reported | -5.0 | 6.9 | -19.8 | |
-| latency | latency.latency_ns | at most 4 (ss_cold) | | 9.61 | | missed, pending |
+| vsw | trip.vsw_error_mv | -8 to 8 | -0.35 | -2.88 | 1.06 | met on the schematic |
+| (per polarity) | trip.vsw_rise_mv / vsw_fall_mv | | 19.7 / 30.0 | 17.1 / 22.6 | 21.1 / 31.6 | |
+| offset_pre | trip.offset_pre_mv | reported | 4.6 | 8.4 | -2.2 | |
+| code_centred_trip | trip.trim_code | 6 to 9 | 8 | 8 | 7 | met |
+| code_centred_system | calibration.trim_code | 6 to 9 | 8 | 8 | 6 | met |
+| latency | latency.latency_ns (phase 0) | at most 4 (ss_cold) | | 2.20 | | met on the schematic |
 | ripple | ripple.damp_pulses | at most 0 | 0 | 0 | 0 | met |
-| calibration | calibration.cal_cycles | at most 176 | 169.1 | 169.2 | 169.1 | met |
-| (trim code) | calibration.trim_code | | 6 | 3 | 1 | |
-| sensor_current | calibration.sensor_ma (mA) | at most 1.0 (tt) | 0.28 | | | met |
+| calibration | calibration.cal_cycles | at most 176 | 169.3 | 169.4 | 169.3 | met |
+| sensor_current | calibration.sensor_ma (mA) | at most 1.0 (tt) | 0.28 | 0.22 | 0.35 | met |
 | quiet_after_done | calibration.pulses_after_done | at most 0 | 0 | 0 | 0 | met |
-| planted_offset | planted.planted_offset_mv | -27 to -23 | -24.8 | -25.7 | -24.8 | met |
-| kick_quiet, kick_rebound | kick.pulses_after_kick, rebound_mv | 0, at most 8 mV | 0, 0.92 | 0, 0.53 | 0, 1.24 | met |
-| driver_off | driver.off_ns | at most 0.9 | 0.46 | 0.61 | 0.41 | met |
-| release_charge | driver.q_on_pc (pC) | at most 4 | 2.15 | 1.57 | 2.77 | met |
-| off_edge_charge | driver.q_off_pc (pC) | at most 4 | 15.0 | 11.1 | 19.3 | missed, pending |
-| ctrl_cases | ctrl_rtl.failures (Icarus) | at most 0 | 0 | | | met |
+| planted_offset | planted.planted_offset_mv | -27 to -23 | -24.8 | -24.9 | -24.8 | met |
+| kick_quiet, kick_rebound | kick.pulses_after_kick, rebound_mv | 0, at most 8 mV | 0, 0.21 | 0, 0.05 | see the CI log | |
+| driver_off | driver.off_ns | at most 0.9 | 0.51 | | | |
+| off_edge_charge | driver.q_off_pc (pC) | at most 4 | -0.09 | | | |
+| band_155mhz | band.higher_155mhz_mv | at most 30 | 44.6 (part 0) | | | missed, pending |
+| filter rows | filter.cdl_mhz_code0/8/15, vdl_mhz | 7 to 13 MHz, 420 to 780 MHz | 12.7, 9.0, 7.2, 678 | 8.5, 5.9, 4.6, 469 | 17.0, 12.1, 9.8, 899 | missed, pending |
+| offset spread | offset.offset_rise_mv, offset_fall_mv, 30 seeds | mean and 3 sigma within 26 mV | sigma 21.9, 18.8 | | | missed, pending |
 | vsw_3sigma, model_trip | trim_model, model | | | | | not built, pending |
 | logic_bench, logic_reset | logic | | | | | not built, pending |
 | flow_setup, flow_hold, flow_drc | flow | | | | | not built, pending |
 
-The sensor draws 0.28 mA at tt (calibration bench, schematic), inside the
-0.6 mA budget. The stretch rows (30% reduction, 6 mV 3-sigma error) are
-printed by the same run and gate nothing. The reduction meets 30% at every
-corner, and the 6 mV row waits for the model.
+The sleep and wake, 40 mA step, later latency phases and second resonance
+phase rows are printed by the same run; the CI log holds their figures. The
+40 mA step on the schematic, in the release block's own runs, brought every
+segment back 508.9 ns after the step at tt and 502.7 ns at ff_hot, and
+516.2 ns at ss_cold with the latch fix now in the driver, with no decision
+in the last 200 ns. `make temperature-drift` (schematic, tt process,
+1.8 V) calibrated to code 8 at -40 C with Vsw 19.67 mV and read 20.06 mV at
+105 C with that code, and calibrated to code 8 at 105 C with Vsw 19.63 mV
+and read 21.43 mV at -40 C; the record file was not written by that run.
+
+The drawn core (`signoff run signoff/oradet_core.toml`) has no DRC error in
+KLayout or Magic and matches its schematic in netgen. On the extracted core
+the pre-trim offsets read 4.6 and 13.1 mV at tt and -12.5 and -20.1 mV at
+ff_hot (rising and falling), and at ss_cold the extracted lines stall, which
+is pending.
 
 ## Blocks
 

@@ -240,10 +240,23 @@ and more heavily loaded, which is the likely cause. Not fixed yet.
 The first drawn core passed DRC in KLayout and Magic, but LVS refused the
 schematic's 5 ohm wire resistor in `oradet_bias`, which is now gone (the
 reference resistor lands on the diode node directly). With that change the
-extracted core tripped at the wrong sign: the arbiter's shared routing put
-47 fF on cdl against 37 fF on vdl, and 62 fF on cdlb against 52 fF on vdlb,
-and at about 0.5 ps/mV 10 fF is worth more than 30 mV. The samplers are being
-moved so every matched pair of nets is drawn alike.
+extracted core tripped far from the schematic: the arbiter's shared routing
+put 47 fF on cdl against 37 fF on vdl, and 62 fF on cdlb against 52 fF on
+vdlb, and at about 0.5 ps/mV 10 fF is worth more than 30 mV. The arbiter is
+now two exact mirror halves, and the lines match stage by stage within
+0.01 fF. Equal track lengths alone still read -13.2 and 29.2 mV at tt,
+because the clock tracks into the samplers are longer than the data tracks,
+so the data tracks were lengthened (vdl by 49.4 um, vdlb by 7.6 um) until tt
+read 4.6 and 13.1 mV against 5.3 and 12.7 mV on the schematic. That trim
+holds only at tt: ff_hot reads -12.5 and -20.1 mV against -2.8 and 7.7 mV. A
+compact split and StrongARM, whose internal nodes now carry 7 to 15 fF, is
+the fix.
+
+At ss_cold the extracted lines stop toggling after about 50 ns. Each stage
+output carries about 3.7 fF of wire, because every hop of the interleaved
+column spans two rows, and the schematic line with 3.7 fF added per stage
+output stalls at ss_cold too, while it runs with 1.8 fF. The line stage has
+too little margin at ss_cold, which agrees with review finding C3.
 
 ## Line and sampler mismatch
 
@@ -308,3 +321,28 @@ With the slower release, the kick bench read 8.06 mV of rebound at ff_hot,
 but the peak came 3 ns after the forced pulse, from the off edge ringing, and
 the rise during the return was 0.59 mV. The rebound is now taken from the
 first release pulse on, which is what the row describes.
+
+## Resized line, first attempt
+
+A resized line and tap set was tried in the schematic and not kept: stage
+switches 2.5/0.15 (pfet) and 1.5/0.15 (nfet), starving devices 8/0.25 each,
+both output buffers 2/0.15 (pfet) and 1.5/0.15 (nfet), bias diode and mirror
+1/0.5, the vbp decoupling 10/2, and dummies on cdl and vdl that stand for
+the second buffer's input. A mismatch split on a core deck with ideal
+supplies (12 seeds, sigma rising/falling) had put the stage switches at
+16.6/15.8 mV, the output buffers at 15.3/4.5 mV, the arbiter at 3.1/8.0 mV
+and the starving devices at 4.5/5.6 mV, and the bias copy alone at 4.2 mV.
+With the new sizes the offset bench over 30 seeds at tt read a sigma of 4.5
+and 4.3 mV (means 4.6 and 4.6 mV), and the two polarities sat within 1 mV on
+the offset bench and within 2.3 mV after calibration. But each line drew
+about 120 uA instead of 34 uA, which lowered the filtered supplies by about
+95 mV, raised Vsw to 27.7 mV at tt and 29.1 mV at ff_hot (the vsw row missed
+at ff_hot), slowed the line to 0.89 ns at tt and about 1.8 ns at ss_cold, and
+at ss_cold a 50 mV VDL deficit put the VDL edge more than half a clock period
+late, so the sampler read the previous wave as ahead and the trip bench's
+offset ramp gave no value. The band bench read 40.4 and 35.4 mV at tt and
+30.9 and 26.7 mV at ss_cold (part 0). At ss_cold the starving pfets sit near
+weak inversion with vbp limited to about 0.3 V by the mirror's headroom, so
+the next attempt keeps the line current near its old value (fingered
+switches of the same area) or biases vbp from a reference that keeps the
+pfets in strong inversion, and then re-centres R_step.

@@ -60,28 +60,30 @@ the schematic.
 | offset_pre | trip.offset_pre_mv | reported | 4.6 | 8.4 | -2.2 | |
 | code_centred_trip | trip.trim_code | 6 to 9 | 8 | 8 | 7 | met |
 | code_centred_system | calibration.trim_code | 6 to 9 | 8 | 8 | 6 | met |
-| latency | latency.latency_ns (phase 0) | at most 4 (ss_cold) | | 2.20 | | met on the schematic |
+| latency, latency_phases | latency.latency_ns, eight phases | at most 4 (ss_cold) | | 2.13 to 2.83 | | met on the schematic |
 | ripple | ripple.damp_pulses | at most 0 | 0 | 0 | 0 | met |
 | calibration | calibration.cal_cycles | at most 176 | 169.3 | 169.4 | 169.3 | met |
 | sensor_current | calibration.sensor_ma (mA) | at most 1.0 (tt) | 0.28 | 0.22 | 0.35 | met |
 | quiet_after_done | calibration.pulses_after_done | at most 0 | 0 | 0 | 0 | met |
 | planted_offset | planted.planted_offset_mv | -27 to -23 | -24.8 | -24.9 | -24.8 | met |
-| kick_quiet, kick_rebound | kick.pulses_after_kick, rebound_mv | 0, at most 8 mV | 0, 0.21 | 0, 0.05 | see the CI log | |
-| driver_off | driver.off_ns | at most 0.9 | 0.51 | | | |
-| off_edge_charge | driver.q_off_pc (pC) | at most 4 | -0.09 | | | |
-| band_155mhz | band.higher_155mhz_mv | at most 30 | 44.6 (part 0) | | | missed, pending |
+| damping_phase_b | resonance.reduction_pct, second phase | at least 20 | 60.7 | 58.1 | 63.0 | met |
+| kick_quiet, kick_rebound | kick.pulses_after_kick, rebound_mv | 0, at most 8 mV | 0, 0.21 | 0, 0.05 | 0, 0.52 | met |
+| step_recovery, step_quiet | step_40ma.segments_on_ns, late_decisions | at most 600 ns, 0 | 508.2, 0 | 516.2, 0 | see below | |
+| wake_vdd_dip, wake_damping | sleep_wake.vdd_dip_mv, reduction_pct | at most 20 mV, at least 20% | 18.4, 60.8 | 15.7, 56.1 | | |
+| wake_quiet | sleep_wake.decision_after_wake | at most 0 | 1 | 1 | 1 | missed, pending |
+| driver_off | driver.off_ns | at most 0.9 | 0.51 | 0.67 | 0.45 | met |
+| off_edge_charge | driver.q_off_pc (pC) | at most 4 | -0.09 | -0.13 | -0.29 | met |
+| band_155mhz | band.higher_155mhz_mv, worst of eight phases | at most 30 | 44.5 | 37.7 | 51 (no trip) | missed, pending |
 | filter rows | filter.cdl_mhz_code0/8/15, vdl_mhz | 7 to 13 MHz, 420 to 780 MHz | 12.7, 9.0, 7.2, 678 | 8.5, 5.9, 4.6, 469 | 17.0, 12.1, 9.8, 899 | missed, pending |
 | offset spread | offset.offset_rise_mv, offset_fall_mv, 30 seeds | mean and 3 sigma within 26 mV | sigma 21.9, 18.8 | | | missed, pending |
 | vsw_3sigma, model_trip | trim_model, model | | | | | not built, pending |
 | logic_bench, logic_reset | logic | | | | | not built, pending |
 | flow_setup, flow_hold, flow_drc | flow | | | | | not built, pending |
 
-The sleep and wake, 40 mA step, later latency phases and second resonance
-phase rows are printed by the same run; the CI log holds their figures. The
-40 mA step on the schematic, in the release block's own runs, brought every
-segment back 508.9 ns after the step at tt and 502.7 ns at ff_hot, and
-516.2 ns at ss_cold with the latch fix now in the driver, with no decision
-in the last 200 ns. `make temperature-drift` (schematic, tt process,
+The ff_hot figures of the sleep and wake and 40 mA step benches were not
+yet printed when this table was written; in the release block's own runs
+the 40 mA step brought every segment back 502.7 ns after the step at ff_hot
+with no decision in the last 200 ns (schematic). `make temperature-drift` (schematic, tt process,
 1.8 V) calibrated to code 8 at -40 C with Vsw 19.67 mV and read 20.06 mV at
 105 C with that code, and calibrated to code 8 at 105 C with Vsw 19.63 mV
 and read 21.43 mV at -40 C; the record file was not written by that run.

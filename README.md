@@ -68,8 +68,9 @@ the schematic.
 | planted_offset | planted.planted_offset_mv | -27 to -23 | -24.8 | -24.9 | -24.8 | met |
 | damping_phase_b | resonance.reduction_pct, second phase | at least 20 | 60.7 | 58.1 | 63.0 | met |
 | kick_quiet, kick_rebound | kick.pulses_after_kick, rebound_mv | 0, at most 8 mV | 0, 0.21 | 0, 0.05 | 0, 0.52 | met |
-| step_recovery, step_quiet | step_40ma.segments_on_ns, late_decisions | at most 600 ns, 0 | 508.2, 0 | 516.2, 0 | see below | |
-| wake_vdd_dip, wake_damping | sleep_wake.vdd_dip_mv, reduction_pct | at most 20 mV, at least 20% | 18.4, 60.8 | 15.7, 56.1 | | |
+| step_recovery, step_quiet | step_40ma.segments_on_ns, late_decisions | at most 600 ns, 0 | 508.2, 0 | 516.2, 0 | 502.1, 0 | met |
+| wake_vdd_dip, wake_damping | sleep_wake.vdd_dip_mv, reduction_pct | at most 20 mV, at least 20% | 18.4, 60.8 | 15.7, 56.1 | 18.9, 60.9 | met |
+| wake_rail_rise, wake_trim_kept, wake_done_kept | sleep_wake.vrail_rise_mv, trim_changed, done_lost | at most 20 mV, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | met |
 | wake_quiet | sleep_wake.decision_after_wake | at most 0 | 1 | 1 | 1 | missed, pending |
 | driver_off | driver.off_ns | at most 0.9 | 0.51 | 0.67 | 0.45 | met |
 | off_edge_charge | driver.q_off_pc (pC) | at most 4 | -0.09 | -0.13 | -0.29 | met |

@@ -42,8 +42,9 @@ Xcore vin_cdl vin_vdl vsup 0 vcdl vvdl vmid clk trim0 trim1 trim2 trim3 step_on 
 Xcap vcdl vvdl vmid vin_vdl 0 oradet_cfilt
 Cdec decision 0 8f
 
-* KLU is about a fifth faster than the default solver on this netlist
-.option klu
+* KLU is about a fifth faster than the default solver on this netlist, and
+* bypassing devices whose terminals have not moved saves another fifth
+.option klu bypass=1
 
 .control
 set num_threads=1

@@ -25,8 +25,7 @@ Adac [trim3_d trim2_d trim1_d trim0_d step_on_d arm_d release6_d
 + release5_dac release4_dac release3_dac release2_dac release1_dac release0_dac done_dac precharge_n_dac] oradet_ctrl_dac
 
 * Every bridge delay is set, because XSPICE defaults to 1 ns. The DAC level
-* is fixed at 1.8 V, so the output inverters restore the VDD level at the
-* 1.62 V and 1.98 V corners.
+* is fixed at 1.8 V, so the output drivers scale it to the corner's VDD.
 .model oradet_ctrl_adc adc_bridge in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p
 .model oradet_ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/oradet_ctrl.vvp"] delay=10p
 .model oradet_ctrl_dac dac_bridge out_low=0 out_high=1.8 out_undef=0.9 input_load=1f t_rise=50p t_fall=50p
@@ -49,16 +48,16 @@ Xout_done done_dac done VDD VSS oradet_ctrl_cosim_outbuf
 Xout_precharge_n precharge_n_dac precharge_n VDD VSS oradet_ctrl_cosim_outbuf
 .ends oradet_ctrl_cosim
 
+* The pins are behavioural rather than cell inverters, because every
+* transistor is evaluated at each time point and the logic's pins are not
+* what the benches judge. An input loads its net with 2 fF, and an output
+* follows VDD through 300 ohm, so a high level tracks the corner's supply.
 .subckt oradet_ctrl_cosim_inbuf in out VDD VSS
-XMn1 mid in  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp1 mid in  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMn2 out mid VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp2 out mid VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Rin in out 1
+Cin in VSS 2f
 .ends oradet_ctrl_cosim_inbuf
 
 .subckt oradet_ctrl_cosim_outbuf in out VDD VSS
-XMn1 mid in  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp1 mid in  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMn2 out mid VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMp2 out mid VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Blevel level VSS V = v(VDD, VSS)*v(in, VSS)/1.8
+Rout level out 300
 .ends oradet_ctrl_cosim_outbuf

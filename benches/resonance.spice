@@ -37,8 +37,9 @@ Bexc VDDV VSSV I = ((time > tf && time < tf+80n) ? 10m*sin(2*pi*155e6*(time-tf))
 
 X1 vsrc VDD VDDV VSSV clk_src rst_src den_src sen_src slp_src decision damp done oradet_system
 
-* KLU is about a fifth faster than the default solver on this netlist
-.option klu
+* KLU is about a fifth faster than the default solver on this netlist, and
+* bypassing devices whose terminals have not moved saves another fifth
+.option klu bypass=1
 
 .control
 set num_threads=1

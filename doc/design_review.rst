@@ -309,7 +309,10 @@ entered here with what was done.
        filter decays at an end code still differ by 14 to 21 mV.
      - serious
      - The wake precharge ends after 40 of the 64 wake cycles, 40 cycles
-       before ``arm`` returns (about 2 mV left at code 0).
+       before ``arm`` returns (about 2 mV left at code 0). It also covers
+       the cycle between sleep and wake, and after calibration a decision
+       late in the wake wait holds it until 16 cycles after the decision
+       falls, because the VDL runs ahead while the rail recovers.
      - sleep and wake bench (``decision_after_wake``); Icarus bench checks
        the precharge timing.
    * - D6

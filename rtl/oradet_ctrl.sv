@@ -81,6 +81,7 @@ module oradet_ctrl (
     logic last_slot;
     logic wake_search;
     logic wake_release;
+    logic wake_hold;
 
     logic [3:0] probe;
     logic [3:0] judge;
@@ -89,9 +90,19 @@ module oradet_ctrl (
     logic [7:0] slot;
     logic       hold_lines;
 
+    // Hold the wake precharge while the VDL is ahead
+    // On a collapsed rail the precharge switches hold the CDL only once the
+    // rail is back, so the VDL runs ahead while the rail recovers, up to
+    // about 40 cycles after wake at ss_cold. A decision in blocks 3 and 4
+    // returns the ring to block 3, which ends the precharge 16 cycles after
+    // the decision falls. The hold is not registered, so that it reaches the
+    // ring in the last cycle of block 4, and it waits for done because the
+    // search itself handles a decision that stays high at mid code.
+    assign wake_hold = waking & done & decided & (block[3] | block[4]);
+
     // Count search, settle and wake phases in 8-cycle blocks
     // Both rings are one-hot. A search step lasts 5 blocks, settling 1 block
-    // and wake 8 blocks.
+    // and wake at least 8 blocks.
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             tick  <= 8'd1;
@@ -99,6 +110,9 @@ module oradet_ctrl (
         end else if (timer_hold) begin
             tick  <= 8'd1;
             block <= 8'd1;
+        end else if (wake_hold) begin
+            tick  <= 8'd1;
+            block <= 8'b0000_1000;
         end else begin
             tick <= {tick[6:0], tick[7]};
             if (tick[7])
@@ -277,15 +291,18 @@ module oradet_ctrl (
 
     // Precharge the filters
     // The filter nodes are held at the rail for the first two blocks of the
-    // first search step, in sleep and for the first five blocks of the wake
-    // wait, so the search and the release never start on filters still
-    // charging. Precharge stays off in reset, so that a reset can hold mid
-    // code with the step bypassed on settled filters for the offset test.
+    // first search step, in sleep and for at least the first five blocks of
+    // the wake wait, so the search and the release never start on filters
+    // still charging. Precharge stays off in reset, so that a reset can hold
+    // mid code with the step bypassed on settled filters for the offset test.
+    // The sleeping term covers the cycle between asleep falling and waking
+    // rising, which would otherwise release the filters for one cycle on the
+    // collapsed rail.
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n)
             precharge_n <= 1'b1;
         else
-            precharge_n <= !(asleep | (searching & probe[3] & (block[0] | block[1]))
+            precharge_n <= !(asleep | sleeping | (searching & probe[3] & (block[0] | block[1]))
                              | (waking & (block[0] | block[1] | block[2] | block[3] | block[4])));
 
 endmodule

@@ -217,6 +217,18 @@ module oradet_ctrl_tb;
         end
     endtask
 
+    // Check that the precharge holds through the start of the wake wait
+    task automatic hold_precharge_on_wake(input int cycles, input string label);
+        int released;
+        released = 0;
+        for (int n = 0; n < cycles; n++) begin
+            @(negedge clk);
+            if (precharge_n !== 1'b0) released++;
+        end
+        check(released == 0,
+              $sformatf("%s: precharge off in %0d of the first %0d wake cycles", label, released, cycles));
+    endtask
+
     task automatic wait_idle(input int limit);
         int quiet;
         quiet = 0;
@@ -426,6 +438,7 @@ module oradet_ctrl_tb;
         sleep = 1'b0;
         sleep_unknown = 1'b0;
         quiet_start = cycle;
+        hold_precharge_on_wake(38, "wake after calibration");
         wait_idle(600);
         check_pulse_train(first, 7, "wake");
         if (pulse_count > first) begin
@@ -442,6 +455,42 @@ module oradet_ctrl_tb;
         repeat (200) @(negedge clk);
         check(pulse_count == first + 7, $sformatf("%0d release pulses after wake", pulse_count - first));
 
+        // Decision while the rail recovers from sleep
+        // A decision in the first three blocks of the wake wait leaves the
+        // precharge at 40 cycles, and a later one holds it for 16 cycles more.
+        for (int n = 0; n < 2; n++) begin
+            int decision_start;
+            int decision_end;
+            decision_start = (n == 0) ? 5 : 20;
+            decision_end   = (n == 0) ? 15 : 50;
+            $display("decision in wake cycles %0d to %0d", decision_start, decision_end);
+            first = pulse_count;
+            @(negedge clk) sleep = 1'b1;
+            repeat (100) @(negedge clk);
+            sleep = 1'b0;
+            quiet_start = cycle;
+            repeat (decision_start) @(negedge clk);
+            forced = 1'b1;
+            repeat (decision_end - decision_start) @(negedge clk);
+            forced = 1'b0;
+            wait_idle(700);
+            check_pulse_train(first, 7, "wake after a decision");
+            $display("precharge ended %0d cycles after wake, arm %0d cycles later",
+                     precharge_rise_cycle - quiet_start, arm_rise_cycle - precharge_rise_cycle);
+            if (n == 0)
+                check(precharge_rise_cycle - quiet_start >= 38 && precharge_rise_cycle - quiet_start <= 44,
+                      $sformatf("precharge ended %0d cycles after wake", precharge_rise_cycle - quiet_start));
+            else
+                check(precharge_rise_cycle - quiet_start - decision_end >= 16
+                      && precharge_rise_cycle - quiet_start - decision_end <= 22,
+                      $sformatf("precharge ended %0d cycles after the decision fell",
+                                precharge_rise_cycle - quiet_start - decision_end));
+            check(arm_rise_cycle - precharge_rise_cycle >= 36,
+                  $sformatf("arm %0d cycles after precharge", arm_rise_cycle - precharge_rise_cycle));
+            check(pulse_count == first + 7, $sformatf("%0d release pulses after wake", pulse_count - first));
+            check(latch === 7'h00 && trim == 8 && done === 1'b1, "segments, trim or done wrong after wake");
+        end
+
         // Sleep during the search
         $display("sleep during the search");
         start_calibration(5, 1'b0, 1'b1);
@@ -454,7 +503,8 @@ module oradet_ctrl_tb;
         check(trim == 4'b1000 && done === 1'b0, "search ran in sleep");
         sleep = 1'b0;
         release_cycle = cycle;
-        repeat (WAKE_WAIT) @(negedge clk);
+        hold_precharge_on_wake(38, "wake during the search");
+        repeat (WAKE_WAIT - 38) @(negedge clk);
         check(seg_release === 7'h00 && trim == 4'b1000, "search restarted before the wake wait");
         repeat (6) @(negedge clk);
         check(seg_release === 7'h7F, "segments not released for the search after wake");
@@ -472,7 +522,8 @@ module oradet_ctrl_tb;
         check(done === 1'b0 && step_on === 1'b0 && trim == 4'b1000, "settling search kept in sleep");
         sleep = 1'b0;
         release_cycle = cycle;
-        wait_done(400, cycles);
+        hold_precharge_on_wake(38, "wake while settling");
+        wait_done(400 - 38, cycles);
         check(trim == 11 && done === 1'b1, $sformatf("search after wake gave trim %0d", trim));
         model_on = 1'b0;
 
@@ -492,7 +543,8 @@ module oradet_ctrl_tb;
         check(seg_release === 7'h00, "release lines high in sleep after reset");
         sleep = 1'b0;
         release_cycle = cycle;
-        wait_done(400, cycles);
+        hold_precharge_on_wake(38, "wake after reset in sleep");
+        wait_done(400 - 38, cycles);
         check(cycles > WAKE_WAIT && cycles <= WAKE_WAIT + DONE_LIMIT + 4,
               $sformatf("done %0d cycles after wake", cycles));
         check(trim == 2, $sformatf("search after wake gave trim %0d", trim));

@@ -71,7 +71,7 @@ the schematic.
 | step_recovery, step_quiet | step_40ma.segments_on_ns, late_decisions | at most 600 ns, 0 | 508.2, 0 | 516.2, 0 | 502.1, 0 | met |
 | wake_vdd_dip, wake_damping | sleep_wake.vdd_dip_mv, reduction_pct | at most 20 mV, at least 20% | 18.4, 60.8 | 15.7, 56.1 | 18.9, 60.9 | met |
 | wake_rail_rise, wake_trim_kept, wake_done_kept | sleep_wake.vrail_rise_mv, trim_changed, done_lost | at most 20 mV, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | met |
-| wake_quiet | sleep_wake.decision_after_wake | at most 0 | 1 | 1 | 1 | missed, pending |
+| wake_quiet | sleep_wake.decision_after_wake | at most 0 | 0 | 0 | 0 | met |
 | driver_off | driver.off_ns | at most 0.9 | 0.51 | 0.67 | 0.45 | met |
 | off_edge_charge | driver.q_off_pc (pC) | at most 4 | -0.09 | -0.13 | -0.29 | met |
 | band_155mhz | band.higher_155mhz_mv, worst of eight phases | at most 30 | 44.5 | 37.7 | 51 (no trip) | missed, pending |
@@ -159,8 +159,10 @@ decision pulse too short for the synchroniser still starts the release.
 
 In sleep every segment is off, the filters are precharged and `decision` is
 ignored. On wake the static segments ramp on over about 40 ns, the precharge
-holds for the first 40 of the 64 wake cycles, and the dynamic segments follow
-through the release sequence. The trim code and `done` are kept. To read the
+holds from sleep through at least the first 40 of the 64 wake cycles, and the
+dynamic segments follow through the release sequence. While the rail recovers
+from sleep the VDL runs ahead of the CDL, so a decision in wake cycles 24 to
+40 (after calibration) holds the precharge until 16 cycles after it falls. The trim code and `done` are kept. To read the
 pre-trim offset, hold reset: the code returns to 8 with the step bypassed and
 the precharge off.
 

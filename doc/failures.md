@@ -346,3 +346,25 @@ weak inversion with vbp limited to about 0.3 V by the mirror's headroom, so
 the next attempt keeps the line current near its old value (fingered
 switches of the same area) or biases vbp from a reference that keeps the
 pfets in strong inversion, and then re-centres R_step.
+
+## Decision after wake
+
+The sleep and wake bench saw a decision after wake at tt, ss_cold and ff_hot
+(schematic). Traced runs of the same code at those corners show that it came
+while the rail recovered, with the wake precharge still on (567.7 to 587.1 ns
+at tt, 586.9 to 610.55 ns at ss_cold, 556.0 to 573.8 ns at ff_hot). The
+precharge pfets are driven by the rail, so on a collapsed rail (about 0.55 V)
+they do not hold the CDL node, and the VDL follows the returning rail through
+its bypass capacitor up to 326 mV ahead of the CDL at tt. The bench counted
+this decision because `precharge_n` rose for one cycle at wake, between
+`sleeping` falling and `waking` rising, which opened its window 66 ns early.
+At ss_cold the decision cleared only 0.02 ns before the real end of the
+precharge.
+
+The logic now holds the precharge through that cycle, and after calibration
+a decision in blocks 3 and 4 of the wake wait returns the block ring to block
+3, so the precharge ends at least 16 cycles after the decision falls and
+`arm` still follows about 40 cycles later. With the same bench, corners and
+start, `decision_after_wake` reads 0 at every corner against 1 before, and the
+precharge ends at 616.9, 641.2 and 610.4 ns. The other rows of the bench moved
+by at most 0.8 points.

@@ -368,3 +368,41 @@ a decision in blocks 3 and 4 of the wake wait returns the block ring to block
 start, `decision_after_wake` reads 0 at every corner against 1 before, and the
 precharge ends at 616.9, 641.2 and 610.4 ns. The other rows of the bench moved
 by at most 0.8 points.
+
+## Filter corners, first attempt: poly sections
+
+The CDL corner spread came from three sources. The trim moved R_CDL from 0.71
+to 1.27 of mid code against a fixed C_CDL, the gate-grounded pfet moved 1.62
+times between ss_cold and ff_hot (1463 against 938 ohm at code 8), and the
+MIM capacitor moved 1.27 times the same way. The VDL spread was not R_step.
+R_VDL's pfet makes the low-frequency gain follow the rail (+0.3 dB at
+ss_cold, -0.5 dB at ff_hot), while above 10 MHz the bypass divider holds it
+near -0.8 dB, and that shelf put the measured corner 26% under the pole at
+ss_cold.
+
+The first attempt made R_CDL and R_VDL res_high_po sections shorted by wide
+pfet switches, took binary C_CDL sections out with the same trim bits, and set
+C_VDL to 1.37 pF. The filter bench then read 9.8/9.0/9.9, 7.9/7.2/8.0 and
+12.4/11.3/12.4 MHz at codes 0/8/15 and a VDL corner of 566/461/707 MHz at
+tt/ss_cold/ff_hot (schematic, filter bench in a separate work tree), and the
+trip bench still landed at codes 8/8/7. It was not kept, because the
+specification makes each filter a programmable linear-mode MOS resistor, and
+the drift argument for the poly step rests on that. With any resistor that
+holds over the corners, the mid-code drop follows the line current (the
+corner is I/(2 pi C drop)), so it moved to 106.8 mV at ss_cold and 135.7 mV at
+ff_hot against 126.5 and 131.7 mV before.
+
+## Step check: the ff_hot code on a boundary
+
+`make step-check` at commit eccade8 (schematic, records in doc/records) ran
+the calibration, ripple and kick benches at 20 and 10 ps, the trip bench at
+5 and 2.5 ps and the band bench at 10 and 5 ps, at tt, ss_cold and ff_hot.
+Codes and figures held within 0.05 mV and 0.003 cycles everywhere except the
+band bench at ff_hot, whose calibration landed at code 6 with a 10 ps limit
+and at code 7 with 5 ps, which moved its 155 MHz thresholds by 2 to 7 mV. The
+calibration bench gives code 6 at 20 and 10 ps and the trip bench code 7 at
+5 and 2.5 ps, so at ff_hot the converged code is 7 and the whole-circuit
+benches' 20 ps limit lands one code low. The pre-trim offset at ff_hot sits on
+a code boundary (review finding D10), where any small error flips the last
+bit; either code meets the vsw row. The resized line moves every offset, so
+the check is to be repeated on it. Not fixed yet.

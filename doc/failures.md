@@ -406,3 +406,61 @@ benches' 20 ps limit lands one code low. The pre-trim offset at ff_hot sits on
 a code boundary (review finding D10), where any small error flips the last
 bit; either code meets the vsw row. The resized line moves every offset, so
 the check is to be repeated on it. Not fixed yet.
+
+## Resized line, second attempt
+
+A mismatch split by device group (schematic, tt, scratch deck) showed that
+the line's offset came mostly from the stage nfet switches, whose threshold
+spread at minimum size gave 6.7 and 9.5 ps of skew against about 1 ps from the
+starving pfets. The nfet switch is now 0.84/0.25, the starving devices are
+6/0.25 in two fingers, and the nfet starving device runs at six times the
+reference so that the nfet transitions take less of the delay. A smaller
+current density in the pfet diode keeps the starving pfets at low overdrive,
+which raised the slope from 1.0 to 2.7 ps/mV at tt and divided every timing
+mismatch by that much. Most of what remained came from the bias and its copy
+on the VDL supply, whose current mismatch reads as offset across R_VDL, so
+the mirror is now 1/1. Both output buffers are 1.68/1.2 with a dummy inverter
+on `out`, so the two samplers' taps see equal drive and load, and R_step is
+shortened to 1.58 um for the larger current of the VDL path (about 165 uA).
+
+Compared like with like (offset bench, 10 seeds at tt, schematic) the sigma
+went from 14.5/11.4 to 8.6/7.0 and then 5.4/4.7 mV, and 30 seeds gave 5.34 and
+4.98 mV with all seeds valued. The two polarities sit within 1 mV on the
+offset bench and within 2 mV after calibration. The trip bench lands at codes
+8/8/7 with Vsw errors of -1.2, -4.3 and +5.9 mV at tt, ss_cold and ff_hot. The
+band bench (part 0) reads 28.9, 28.5 and 37.6 mV, so ff_hot still misses,
+because Vsw there sits near 26 mV and the 155 MHz threshold is about 1.4
+times Vsw. The VDL line draws about 88 uA and takes about 0.92 ns at tt and
+1.38 ns at ss_cold in a scratch deck with ideal supplies, above the plan's
+0.5 and 0.8 ns.
+
+Whole-circuit runs of this line at one corner each (schematic) met the
+latency rows at ss_cold (2.14 to 2.82 ns over the eight phases), damping at
+tt and ff_hot (63.1 and 63.1%), calibration at ss_cold (code 8, 0.29 mA) and
+every sleep and wake row at tt, and the band bench read 26.7 mV at tt in part
+1. But the band bench at ff_hot in part 1 did not finish within its 15-minute
+limit, twice. A scratch copy of that deck cut to 150 ns took 109 s with 22992
+time points, 2135 of them rejected, against 32 s, 16385 and 182 for the same
+deck with the earlier line (both at 10 ps, one process each). A 1 fF load on
+the dummy inverter's open output did not change it, so the cause is not
+traced. The line is not merged until it is, and its netlists wait with the
+redrawn core for the next change.
+
+## Filter corners, second attempt: biased MOS resistor
+
+The second attempt kept a linear-mode pfet resistor and the switched C_CDL
+sections of the first. The resistor's gates sit on a poly divider below two
+diode drops from the filter input, so the overdrive no longer grows with the
+supply at ff_hot, and small drivers put each switched half on the same bias.
+A switched capacitor section that was out at reset powered up at 0 V and
+pulled vcdl down by about 120 mV when the search first brought it back, which
+sent the ff_hot search to code 3, so each section also got a precharge pfet.
+With the earlier line, the filter bench read 10.4/9.6/10.4,
+7.75/7.05/7.63 and 12.8/11.75/12.8 MHz at codes 0/8/15 and a VDL corner of
+603, 422 and 776 MHz at tt, ss_cold and ff_hot (schematic, separate work
+tree), so every row was met with 0.5 to 1.5% to spare, and the trip bench
+landed at codes 8/7/7. The trim step became 4.2 to 5.1 mV. It was not merged,
+because the resized line raises the current through both filters by about
+half, which scales the drop and the trim step and moves C_VDL's corner with
+the shorter R_step, and the margins leave no room for that. A third attempt
+retargets the resistor and capacitors to the resized line's current.

@@ -109,9 +109,10 @@ XM2p out mid VP VP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=
 XM2n out mid VN VN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends bench_buffer
 
-* KLU is about a fifth faster than the default solver on this netlist, and
-* bypassing devices whose terminals have not moved saves another fifth
-.option klu bypass=1
+* KLU is about a fifth faster than the default solver on this netlist. Device
+* bypass stays off here, because it moved the integrated release charge from
+* about 0.6 pC to 7 pC.
+.option klu
 
 .control
 set num_threads=1

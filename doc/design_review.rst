@@ -320,7 +320,10 @@ entered here with what was done.
        moves by -20% to +41% with the code alone, on top of the MOS
        resistor's spread over the corners.
      - serious
-     - Not fixed yet (see the filter rows in ``signoff/pending``).
+     - Not fixed yet. Two attempts are recorded in ``doc/failures.md``:
+       poly sections met the rows against the specification's MOS
+       resistor, and a biased MOS resistor with switched capacitor sections
+       met them on the earlier line with little margin.
      - filter bench, rows ``filter_cdl_code0``, ``filter_cdl_code8``,
        ``filter_cdl_code15`` and ``filter_vdl``.
    * - D7
@@ -339,8 +342,8 @@ entered here with what was done.
        precharge samples the ring when it opens.
      - minor
      - The start-up precharge lasts 16 cycles, so the ring has decayed for
-       about 36 ns when it opens. Reset release is at 10 ns in every
-       whole-circuit bench.
+       about 36 ns when it opens. Reset release is at 100 ns in every
+       whole-circuit bench, after the ring has died out.
      - trip and calibration codes at every corner.
    * - D10
      - Exactly equal codes in two benches are fragile near a code boundary.
@@ -349,3 +352,49 @@ entered here with what was done.
        one, the trip bench's threshold is the nearer estimate of the
        system's.
      - rows ``code_centred_trip``, ``code_centred_system``.
+
+Cases found while closing the corners
+-------------------------------------
+
+These cases were seen in runs of the design while the corners were worked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - After sleep, the VDL ran up to 326 mV ahead of the CDL while the rail
+       recovered, because the precharge pfets barely conduct on a collapsed
+       rail, and ``precharge_n`` rose for one cycle between sleep and wake.
+     - serious
+     - The precharge covers that cycle, and after calibration a decision
+       late in the wake wait holds it until 16 cycles after the decision
+       falls.
+     - sleep and wake bench, row ``wake_quiet``; Icarus bench wake cases.
+   * - E2
+     - At ff_hot the pre-trim offset sits on a code boundary, and the band
+       bench calibrates to code 6 with a 10 ps step limit and to code 7
+       with 5 ps.
+     - serious
+     - Not fixed yet. The resized line moves every offset, and the step
+       check is to be repeated on it.
+     - ``make step-check`` (doc/records).
+   * - E3
+     - A switched C_CDL section that is out at reset powers up at 0 V and
+       pulls vcdl down when the search first brings it back.
+     - serious
+     - Each section gets a precharge pfet (second filter attempt, not
+       merged yet).
+     - trip bench at ff_hot in the filter attempt's work tree.
+   * - E4
+     - The second resized line runs the band bench at ff_hot more than three
+       times slower, with many rejected time points, so the run does not
+       finish within its limit.
+     - serious
+     - Not traced yet. The line is not merged until it is.
+     - band bench at ff_hot, part 1.

@@ -42,8 +42,11 @@ and falling-edge samplers.
 ## Results
 
 Figures are from `signoff run signoff/oradet.toml` on the schematic
-(transistors with estimated wire loads), run on 2026-12-24 at the commit that
-added the pending list, unless a row names another run. The binding limits
+(transistors with estimated wire loads), run by `.ci/run` in a clean clone on
+2026-12-24 at commit febd8c5, unless a row names another run. The driver rows
+are from the clean-clone run at commit 1754c47, because at febd8c5 device bypass
+moved the driver bench's charge figures, and the driver bench now runs without
+it as it did then. The binding limits
 are the specification's; the other rows are the project's own. Rows that miss
 are listed in `signoff/pending` with their reasons. The drawn core is checked
 in its own configuration (below) but is not yet what these benches simulate,
@@ -52,24 +55,24 @@ the schematic.
 
 | row | figure | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| damping, main_function_typical | resonance.reduction_pct (%) | at least 20 | 63.1 | 60.8 | 56.7 | met |
+| damping, main_function_typical | resonance.reduction_pct (%) | at least 20 | 63.0 | 60.7 | 56.7 | met |
 | (reference) | resonance.pp_adaptive_mv / pp_forced_mv | | 93.1 / 252.2 | 89.6 / 228.4 | 112.4 / 259.7 | |
 | loop_stability | resonance.pulses_after_stop | at most 0 | 0 | 0 | 0 | met |
-| vsw | trip.vsw_error_mv | -8 to 8 | -0.35 | -2.88 | 1.06 | met on the schematic |
-| (per polarity) | trip.vsw_rise_mv / vsw_fall_mv | | 19.7 / 30.0 | 17.1 / 22.6 | 21.1 / 31.6 | |
+| vsw | trip.vsw_error_mv | -8 to 8 | -0.33 | -2.86 | 1.09 | met on the schematic |
+| (per polarity) | trip.vsw_rise_mv / vsw_fall_mv | | 19.7 / 30.0 | 17.1 / 22.6 | 21.1 / 33.1 | |
 | offset_pre | trip.offset_pre_mv | reported | 4.6 | 8.4 | -2.2 | |
 | code_centred_trip | trip.trim_code | 6 to 9 | 8 | 8 | 7 | met |
 | code_centred_system | calibration.trim_code | 6 to 9 | 8 | 8 | 6 | met |
-| latency, latency_phases | latency.latency_ns, eight phases | at most 4 (ss_cold) | | 2.13 to 2.83 | | met on the schematic |
+| latency, latency_phases | latency.latency_ns, eight phases | at most 4 (ss_cold) | | 2.13 to 3.04 | | met on the schematic |
 | ripple | ripple.damp_pulses | at most 0 | 0 | 0 | 0 | met |
-| calibration | calibration.cal_cycles | at most 176 | 169.3 | 169.4 | 169.3 | met |
+| calibration | calibration.cal_cycles | at most 176 | 169.3 | 169.3 | 169.3 | met |
 | sensor_current | calibration.sensor_ma (mA) | at most 1.0 (tt) | 0.28 | 0.22 | 0.35 | met |
 | quiet_after_done | calibration.pulses_after_done | at most 0 | 0 | 0 | 0 | met |
-| planted_offset | planted.planted_offset_mv | -27 to -23 | -24.8 | -24.9 | -24.8 | met |
-| damping_phase_b | resonance.reduction_pct, second phase | at least 20 | 60.7 | 58.1 | 63.0 | met |
-| kick_quiet, kick_rebound | kick.pulses_after_kick, rebound_mv | 0, at most 8 mV | 0, 0.21 | 0, 0.05 | 0, 0.52 | met |
-| step_recovery, step_quiet | step_40ma.segments_on_ns, late_decisions | at most 600 ns, 0 | 508.2, 0 | 516.2, 0 | 502.1, 0 | met |
-| wake_vdd_dip, wake_damping | sleep_wake.vdd_dip_mv, reduction_pct | at most 20 mV, at least 20% | 18.4, 60.8 | 15.7, 56.1 | 18.9, 60.9 | met |
+| planted_offset | planted.planted_offset_mv | -27 to -23 | -24.8 | -25.7 | -24.8 | met |
+| damping_phase_b | resonance.reduction_pct, second phase | at least 20 | 60.4 | 58.1 | 62.9 | met |
+| kick_quiet, kick_rebound | kick.pulses_after_kick, rebound_mv | 0, at most 8 mV | 0, 0.07 | 0, 0.08 | 0, 0.46 | met |
+| step_recovery, step_quiet | step_40ma.segments_on_ns, late_decisions | at most 600 ns, 0 | 521.5, 0 | 585.1, 0 | 552.5, 0 | met |
+| wake_vdd_dip, wake_damping | sleep_wake.vdd_dip_mv, reduction_pct | at most 20 mV, at least 20% | 12.8, 60.2 | 10.5, 57.0 | 14.3, 60.5 | met |
 | wake_rail_rise, wake_trim_kept, wake_done_kept | sleep_wake.vrail_rise_mv, trim_changed, done_lost | at most 20 mV, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | met |
 | wake_quiet | sleep_wake.decision_after_wake | at most 0 | 0 | 0 | 0 | met |
 | driver_off | driver.off_ns | at most 0.9 | 0.51 | 0.67 | 0.45 | met |
@@ -81,10 +84,13 @@ the schematic.
 | logic_bench, logic_reset | logic | | | | | not built, pending |
 | flow_setup, flow_hold, flow_drc | flow | | | | | not built, pending |
 
-The ff_hot figures of the sleep and wake and 40 mA step benches were not
-yet printed when this table was written; in the release block's own runs
-the 40 mA step brought every segment back 502.7 ns after the step at ff_hot
-with no decision in the last 200 ns (schematic). `make temperature-drift` (schematic, tt process,
+Between the clean-clone runs at 1754c47 and febd8c5 the 40 mA step's
+recovery at ss_cold moved from 516 to 585 ns and the wake dip at tt from 18.4
+to 12.8 mV. Device bypass and the behavioural logic pins came in between, and
+which of them moved these figures is not traced yet (see `signoff/pending`).
+`make step-check` (doc/records) held every code and threshold within 0.05 mV
+at half the step limit, except that the band bench at ff_hot calibrated to
+code 6 at 10 ps and to code 7 at 5 ps. `make temperature-drift` (schematic, tt process,
 1.8 V) calibrated to code 8 at -40 C with Vsw 19.67 mV and read 20.06 mV at
 105 C with that code, and calibrated to code 8 at 105 C with Vsw 19.63 mV
 and read 21.43 mV at -40 C; the record file was not written by that run.

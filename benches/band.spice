@@ -62,9 +62,10 @@ Xcore vin_cdl vin_vdl vsup 0 vcdl vvdl vmid clk trim0 trim1 trim2 trim3 step_on 
 Xcap vcdl vvdl vmid vin_vdl 0 oradet_cfilt
 Cdec decision 0 8f
 
-* KLU is about a fifth faster than the default solver on this netlist, and
-* bypassing devices whose terminals have not moved saves another fifth
-.option klu bypass=1
+* KLU is about a fifth faster than the default solver on this netlist. Device
+* bypass stays off, because it moved the 40 mA step's recovery at ss_cold from
+* 516 to 585 ns and the latency at phase 4 from 2.68 to 3.04 ns.
+.option klu
 
 .control
 set num_threads=1

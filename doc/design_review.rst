@@ -396,5 +396,7 @@ These cases were seen in runs of the design while the corners were worked.
        times slower, with many rejected time points, so the run does not
        finish within its limit.
      - serious
-     - Not traced yet. The line is not merged until it is.
-     - band bench at ff_hot, part 1.
+     - Any gate load on ``out`` did it. The runs point to the KLU solver,
+       and with the default solver every band run finished. The change
+       waits with the unmerged line.
+     - band bench at every corner, parts 0 and 1, in the line's work tree.

@@ -84,11 +84,13 @@ the schematic.
 | logic_bench, logic_reset | logic | | | | | not built, pending |
 | flow_setup, flow_hold, flow_drc | flow | | | | | not built, pending |
 
-Between the clean-clone runs at 1754c47 and febd8c5 the 40 mA step's
-recovery at ss_cold moved from 516 to 585 ns and the wake dip at tt from 18.4
-to 12.8 mV. Device bypass and the behavioural logic pins came in between, and
-which of them moved these figures is not traced yet (see `signoff/pending`).
-`make step-check` (doc/records) held every code and threshold within 0.05 mV
+The table's figures were taken with device bypass on. Bypass moved figures
+that the rows judge (the 40 mA step's recovery at ss_cold read 585 ns with it
+and 516 ns without it, and the latency at phase 4 read 3.04 and 2.68 ns), so
+every bench now runs without it, and the next clean-clone run replaces these
+figures.
+
+`make step-check` (doc/records, with bypass on) held every code and threshold within 0.05 mV
 at half the step limit, except that the band bench at ff_hot calibrated to
 code 6 at 10 ps and to code 7 at 5 ps. `make temperature-drift` (schematic, tt process,
 1.8 V) calibrated to code 8 at -40 C with Vsw 19.67 mV and read 20.06 mV at

@@ -71,6 +71,18 @@ nanosecond, which put the calibration bench over 5 minutes. A 40 ps limit
 gave about 0.28 s/ns, but it moved the calibrated code (see "Step limit that
 moved the code" below), so the whole-circuit benches now use 20 ps.
 
+## Device bypass that moved the figures
+
+Device bypass (`.option bypass=1`) had been added to every whole-circuit
+bench to save run time. It moved figures that the rows judge. Compared at
+commit 124fb60 on the schematic at ss_cold, with the same deck and code, the
+40 mA step's recovery read 585.1 ns with bypass and 516.5 ns without it, and
+the latency at phase 4 read 3.04 ns with it and 2.68 ns without it. The
+behavioural logic pins, the other change of that commit, moved the recovery
+by only 4.5 ns (580.6 ns with the earlier cell inverters and bypass). Bypass
+saved about a fifth of the latency run (318 s against 402 s, both run at
+once), so every bench now runs without it and the run time is pending.
+
 ## Charge on the virtual rails at the off edge
 
 Switching the seven dynamic segments off at once put 15.0 pC on the virtual
@@ -257,6 +269,41 @@ output carries about 3.7 fF of wire, because every hop of the interleaved
 column spans two rows, and the schematic line with 3.7 fF added per stage
 output stalls at ss_cold too, while it runs with 1.8 fF. The line stage has
 too little margin at ss_cold, which agrees with review finding C3.
+
+## Second layout of the core
+
+The core was redrawn for the second resized line and the biased MOS filter
+resistor of the second filter attempt, in a separate work tree. It had no
+DRC error in KLayout or Magic and matched its schematic in netgen (256
+devices), with 1554 fF of wiring. With the data tracks lengthened again
+(vdl 31.6 um, cdlb 6.5 um), the extracted offsets read 4.07 and 4.61 mV at
+tt against 4.10 and 4.55 mV on the schematic, but -9.54 and -15.32 mV at
+ff_hot against -0.92 and -0.28 mV, because a track trim holds at one corner
+only. Every net that carries the line current was under 4 ohm end to end,
+which moves Vsw by under 0.5 mV, so no wire resistance was added to the
+schematic.
+
+At ss_cold the extracted lines stalled again. Each stage output still
+carries about 3.5 fF, because each hop of the interleaved column spans two
+rows, and moving the hops to met3 or spreading the rows did not lower it.
+The schematic line with 3.5 fF added on each stage output stalled with 10
+or 20 fF on each buffer output and ran with 2 fF and 10 fF. The line is
+therefore sized against the wire in its third attempt (below), and the
+layout is not merged until the line holds at ss_cold.
+
+## Band bench slowed by the solver
+
+With the second resized line, a band bench at ff_hot took seven times the
+Newton iterations of the earlier line (437167 against 59309 in the first
+150 ns) and did not finish within its time-out. Scratch copies cut to
+150 ns traced it to the extra gate load on the line's `out` node. Any load
+there did it, whether a dummy inverter, the same dummy with 5 fF on its
+open output, or the dummy's gates alone as MOS capacitors, and the resized
+buffers without the dummy ran normally. The KLU solver reuses the pivot
+order of an earlier factorisation, which is the likely cause. With the
+default sparse solver the band runs at every corner and in both parts
+finished in 7 to 10 minutes with seven other runs beside them. The solver
+change is part of the unmerged line.
 
 ## Line and sampler mismatch
 
@@ -464,3 +511,35 @@ because the resized line raises the current through both filters by about
 half, which scales the drop and the trim step and moves C_VDL's corner with
 the shorter R_step, and the margins leave no room for that. A third attempt
 retargets the resistor and capacitors to the resized line's current.
+
+## Resized line, third attempt: the drawn wire
+
+The drawn core puts about 3.5 fF of wire on every stage output and 16 to
+24 fF on every buffer output, and its extracted lines stall at ss_cold (see
+"First layout of the core"). Scratch copies of the offset bench at ss_cold,
+stopped at 100 ns, with 4 fF added on each stage output and 25 fF on each
+buffer output of the schematic line, showed the mechanism. Each starved
+stage rises about 230 ps slower than it falls, so every other stage's high
+pulse lasts only about 0.58 ns of the 0.81 ns half period. The wire slows
+the starved rising edge until it no longer completes inside that pulse.
+The switched wire charge also doubles the line current, from 88 to about
+155 uA, which pulls vcdl from 1.54 to 1.44 V through R_CDL and cuts the
+switches' overdrive further. With the filtered supplies forced to 1.46 V the
+second attempt's line still stalled, so the droop is not the only cause.
+
+Twice the starving current at the same current density, with the mirror
+at 2/1 and the pfet diode at 1.8/0.25, and buffer pfets of 3.36/0.15 ran
+without pulse loss down to a forced 1.35 V, and eroded stage by stage at
+1.30 V. With the present filter, vcdl fell to 1.32 V and the VDL line lost
+pulses from 80 ns. With a scratch filter of one and a half times the
+resistor width, the same line ran a whole offset bench and a calibration at
+ss_cold (code 8, 169.3 cycles, 0.47 mA). At tt it calibrated to code 8 at
+0.55 mA, and 10 seeds gave sigmas of 6.6 and 6.4 mV, but the two
+polarities moved 4.5 mV apart and the falling spread read 26.3 mV against
+26 mV. Each line drew about 182 uA at tt and took 1.46 ns at tt and 2.2 ns
+at ss_cold, against 0.92 and 1.38 ns without the wire.
+
+This attempt is not merged. The line must be sized together with a filter
+that keeps the filtered supply above about 1.35 V at ss_cold at the higher
+current, with R_step retargeted to it, and the polarity split and the
+longer delay must be brought back within their budgets.

@@ -396,7 +396,8 @@ These cases were seen in runs of the design while the corners were worked.
        times slower, with many rejected time points, so the run does not
        finish within its limit.
      - serious
-     - Any gate load on ``out`` did it. The runs point to the KLU solver,
-       and with the default solver every band run finished. The change
-       waits with the unmerged line.
+     - KLU refactors in an old pivot order, which lost accuracy at the
+       rising sampler's outputs. The default solver gives the same figures
+       and every band run finished. The change waits with the unmerged
+       line.
      - band bench at every corner, parts 0 and 1, in the line's work tree.

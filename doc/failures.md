@@ -295,15 +295,19 @@ layout is not merged until the line holds at ss_cold.
 
 With the second resized line, a band bench at ff_hot took seven times the
 Newton iterations of the earlier line (437167 against 59309 in the first
-150 ns) and did not finish within its time-out. Scratch copies cut to
-150 ns traced it to the extra gate load on the line's `out` node. Any load
-there did it, whether a dummy inverter, the same dummy with 5 fF on its
-open output, or the dummy's gates alone as MOS capacitors, and the resized
-buffers without the dummy ran normally. The KLU solver reuses the pivot
-order of an earlier factorisation, which is the likely cause. With the
-default sparse solver the band runs at every corner and in both parts
-finished in 7 to 10 minutes with seven other runs beside them. The solver
-change is part of the unmerged line.
+150 ns) and did not finish within its time-out. Scratch copies first seemed
+to trace it to any extra gate load on the line's `out` node, but that change
+only reordered the matrix. ngspice refactors with KLU in the pivot order of
+an earlier factorisation, and on this netlist that order lost accuracy at
+the rising sampler's outputs (`onr`, `opr`). In a 30 ns scratch copy at
+ff_hot (code 8, logic held at its reset outputs) KLU took 31 iterations a
+time point, the default solver 3.0, and KLU with the two line instances
+swapped in the netlist, the same circuit, 3.0 as well. The default solver
+gave the same code and thresholds within 0.001 mV in the band bench at tt,
+and every band run at every corner finished in 7 to 10 minutes with other
+runs beside it. The solver change is part of the unmerged line, because the
+drawn core, whose extracted netlist has its own order, is a further reason
+not to rely on KLU.
 
 ## Line and sampler mismatch
 
@@ -438,6 +442,38 @@ the drift argument for the poly step rests on that. With any resistor that
 holds over the corners, the mid-code drop follows the line current (the
 corner is I/(2 pi C drop)), so it moved to 106.8 mV at ss_cold and 135.7 mV at
 ff_hot against 126.5 and 131.7 mV before.
+
+## Filter corners, third attempt: retargeted to the resized line
+
+The second attempt's sizes, with the filter bench's stand-in sinks set to
+the resized line's current, read 6.56 MHz for the CDL at ss_cold and 937 MHz
+for the VDL at ff_hot, with trim steps of 6.3 to 7.3 mV (scratch filter
+bench). The product of the step spread and the corner spread stays roughly
+fixed for the CDL, set by the line current's spread over the corners and by
+the MIM capacitance, so the divider and the diodes only trade one spread for
+the other. For the VDL, R_step and C_VDL set a floor, and R_VDL's gain below
+the corner adds a shelf that a lower IR drop shrinks. The mid-code drop was
+therefore lowered to about 115 mV at tt, with wider resistor sections
+(88, 44, 22 and 11 um), diodes of 250/0.25, C_CDL sections of 0.98 pF a
+unit, C_VDL of 1.43 pF and a 21.5 pF bypass. The stand-in sinks of the
+filter bench now draw within 1.1% of a running core's current.
+
+The larger C_CDL left vcdl 37 mV under vmid at the end of the first
+precharge at ss_cold, and the first decision cleared the MSB. In the trip
+bench at ss_cold this gave code 7 and a Vsw error of +10.5 mV with 24 um
+precharge switches, +10.0 mV with reset and every ramp 200 ns later, and
+code 8 and -3.8 mV with 72 um switches, which the attempt keeps.
+
+On the second resized line (separate work tree, schematic) every filter row
+was met with 5 to 8% to spare: the CDL corner read 10.27, 9.36 and 10.36 MHz
+at codes 0, 8 and 15 at tt, 8.37, 7.59 and 8.41 MHz at ss_cold and 11.98,
+10.84 and 11.98 MHz at ff_hot, and the VDL corner read 578, 440 and 737 MHz.
+The trip bench landed at code 8 at every corner with Vsw errors of +1.4,
+-3.8 and -0.5 mV, the trim step was 4.4, 4.0 and 5.2 mV, and the calibration
+at ss_cold took 169.3 cycles at 0.32 mA. The other benches were not run on
+it, and wake now charges about 53 pF of filter capacitance against 35 pF.
+It is not merged, because the line under it must change again for the drawn
+wire (third line attempt), which raises the current through both filters.
 
 ## Step check: the ff_hot code on a boundary
 

@@ -86,7 +86,8 @@ the schematic.
 
 The table's figures were taken with device bypass on. Bypass moved figures
 that the rows judge (the 40 mA step's recovery at ss_cold read 585 ns with it
-and 516 ns without it, and the latency at phase 4 read 3.04 and 2.68 ns), so
+and 516 ns without it, and the latency at phase 4 read 3.04 and 2.68 ns, in
+signoff sim runs of the schematic at commit 124fb60), so
 every bench now runs without it, and the next clean-clone run replaces these
 figures.
 

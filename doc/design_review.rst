@@ -39,16 +39,16 @@ First review
        from ``oradet_ctrl``, each gate on a 5 to 10 ns ramp from long-channel
        devices.
      - kick bench (``pulses_after_kick``, ``rebound_mv``) and the driver block
-       bench. The off edge still puts 15 pC on the virtual rails at tt against
-       the 4 pC budget (driver bench, schematic); see ``doc/failures.md``.
+       bench (rows ``release_charge`` and ``off_edge_charge``, see C5).
    * - R3
      - Each DAMP edge moves the rail by the load current times 2.8 ohm, and
        the loop locks into a 155 MHz oscillation above about 19 mA of load.
      - blocker
      - Per-segment hold latches and a release sequence of 16 quiet cycles,
        then one segment every 16 cycles.
-     - resonance bench: ``pulses_after_stop``. The 40 mA step and the load
-       sweep are not built yet.
+     - resonance bench: ``pulses_after_stop``; 40 mA step bench (rows
+       ``step_recovery``, ``step_quiet``). The model's load sweep is not built
+       yet.
    * - R4
      - The step bypass switch dumped charge onto the CDL node in the cycle
        that DAMP was armed, so DAMP fired on a quiet supply.
@@ -63,14 +63,14 @@ First review
      - Static gates ramp on through poly (about 40 ns), the dynamic segments
        wait 64 cycles and then follow the release sequence, trim and ``done``
        are kept.
-     - driver block bench (wake from sleep) and the Icarus bench of
-       ``oradet_ctrl``. The whole-circuit sleep and wake run is not built yet.
+     - driver block bench (wake from sleep), the Icarus bench of
+       ``oradet_ctrl`` and the sleep and wake bench (rows ``wake_*``).
    * - R6
      - With the step on the CDL side, the 20 mV became a difference of two MOS
        resistors fixed at the calibration temperature.
      - serious
      - The res_high_po step is in the VDL path, bypassed during the search.
-     - Temperature-drift make target, not built yet.
+     - ``make temperature-drift`` (doc/records).
    * - R7
      - A rising overshoot cannot measure a pre-trim offset below -20 mV, and
        whole-circuit runs per seed cost too much CPU time.
@@ -85,7 +85,7 @@ First review
      - serious
      - The step is sized for a centred error, and the poly temperature
        coefficient is carried in the budget.
-     - trip bench at every corner. The crossing runs are not built yet.
+     - trip bench at every corner; ``make crossings`` (doc/records).
    * - R9
      - Each VDL wave draws charge from the small VDL capacitor, and the droop
        it leaves is a corner-dependent systematic offset.
@@ -102,7 +102,8 @@ First review
      - serious
      - R_CDL has a fixed part, and the trim sections change it from about
        800 to 1400 ohm into 16 pF.
-     - A filter block bench at codes 0, 8 and 15 is not built yet.
+     - filter bench, rows ``filter_cdl_code0``, ``filter_cdl_code8``,
+       ``filter_cdl_code15`` and ``filter_vdl``.
    * - R11
      - The model ran its own search, so a code boundary moved its Vsw by a
        whole LSB against the transistors.

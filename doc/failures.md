@@ -71,6 +71,23 @@ nanosecond, which put the calibration bench over 5 minutes. A 40 ps limit
 gave about 0.28 s/ns, but it moved the calibrated code (see "Step limit that
 moved the code" below), so the whole-circuit benches now use 20 ps.
 
+The calibration deck at commit 62504e3 (tt, schematic, first 200 ns, run
+beside four other simulations) took 13843 time points and 51635 Newton
+iterations in 181 s, of which 138 s went to evaluating the devices, about
+2.8 ms an iteration for the some 400 transistors of the system. The time
+step averaged 14.5 ps and is set by the lines' own edges. Overriding the
+trtol of 1 that XSPICE devices impose with 7 gave 174 s, a reltol of 2e-3
+gave 179 s, and a 40 ps step limit gave 171 s with 2036 rejected points,
+so neither the limit nor the tolerances bound the run. At about 0.9 s of one
+core per simulated nanosecond, a whole-circuit bench cannot finish in 5
+minutes, because the start that every such bench must take (reset released
+100 ns after the supply ramp, then a search of up to 176 cycles) alone lasts
+about 384 ns. The benches of signoff/oradet.toml simulate about 22 us of the
+whole circuit and 19 us of the core alone over the three corners. The wall
+times of the clean-clone run at a6080fa, where eight runs shared eight cores,
+add up to about 570 minutes of one core, so `.ci/run` would take well over
+120 minutes on two cores.
+
 ## Device bypass that moved the figures
 
 Device bypass (`.option bypass=1`) had been added to every whole-circuit

@@ -2,7 +2,7 @@
 * Core alone with its clock held low and the pins strapped, both filter
 * inputs driven from one AC source. The lines draw no current when idle, so
 * a poly load on each filtered supply stands in for a running line's average
-* current (about 44 uA at tt, 36 uA at ss_cold, 52 uA at ff_hot).
+* current (about 89 uA at tt, 75 uA at ss_cold, 106 uA at ff_hot).
 .include $ROOT/spice/oradet_core.spice
 
 .param code = 8
@@ -33,12 +33,12 @@ Rpre hi precharge_n 200
 Rclk 0 clk 50
 
 Xcore vin_cdl vin_vdl vsup 0 vcdl vvdl vmid clk trim0 trim1 trim2 trim3 step_on precharge_n decision oradet_core
-Xcap vcdl vvdl vmid vin_vdl 0 oradet_cfilt
+Xcap vcdl vvdl vmid vin_vdl trim0 trim1 trim2 trim3 precharge_n 0 oradet_cfilt
 Cdec decision 0 8f
 
 * stand in for the running lines' average current
-XRlc vcdl 0 0 sky130_fd_pr__res_high_po w=0.35 l=38
-XRlv vvdl 0 0 sky130_fd_pr__res_high_po w=0.35 l=38
+XRlc vcdl 0 0 sky130_fd_pr__res_high_po w=0.35 l=18
+XRlv vvdl 0 0 sky130_fd_pr__res_high_po w=0.35 l=18
 
 .control
 set num_threads=1

@@ -8,6 +8,9 @@
 .param v0 = {vdd - 0.004}
 .param tper = {1/620e6}
 .param code = 8
+* Halving this limit moved each offset by under 0.05 mV (make step-check)
+.param tmax = 10p
+.csparam tmax = {tmax}
 .param step = 0
 .param b0 = {floor(code/1) - 2*floor(code/2)}
 .param b1 = {floor(code/2) - 2*floor(code/4)}
@@ -39,18 +42,19 @@ Rt3 t3 trim3 200
 Rst st step_on 200
 
 Xcore vin_cdl vin_vdl vsup 0 vcdl vvdl vmid clk trim0 trim1 trim2 trim3 step_on precharge_n decision oradet_core
-Xcap vcdl vvdl vmid vin_vdl 0 oradet_cfilt
+Xcap vcdl vvdl vmid vin_vdl trim0 trim1 trim2 trim3 precharge_n 0 oradet_cfilt
 Cdec decision 0 8f
 
-* KLU is about a fifth faster than the default solver on this netlist. Device
-* bypass stays off, because it moved the 40 mA step's recovery at ss_cold from
-* 516 to 585 ns and the latency at phase 4 from 2.68 to 3.04 ns.
-.option klu
+* Use the default solver. KLU refactors in the pivot order of an earlier
+* factorisation, and on the resized line that order took up to ten times
+* the Newton iterations. Device bypass stays off, because it moved the 40 mA
+* step's recovery at ss_cold from 516 to 585 ns and the latency at phase 4
+* from 2.68 to 3.04 ns.
 
 .control
 set num_threads=1
 save v(vv) v(rail) v(hi) v(xcore.xa.q_rise) v(xcore.xa.q_fall)
-tran 5p 202n 0 5p
+tran 5p 202n 0 $&tmax
 let half = v(hi)[0]/2
 let dv = v(vv) - v(rail)
 

@@ -4,7 +4,9 @@
 
 .param tper = {1/620e6}
 .param v0 = {vdd - 0.004}
-.param tmax = 5p
+* Halving this limit moved Vsw by under 0.05 mV at every corner and kept
+* the code (make step-check)
+.param tmax = 10p
 .csparam tmax = {tmax}
 
 * rails from 0 V and reset release at 100 ns, as the whole circuit starts
@@ -35,14 +37,15 @@ Rdmp 0 damp 200
 Xctrl VDD 0 clk rst_n decision damp step_en sleep trim0 trim1 trim2 trim3 step_on arm
 + release0 release1 release2 release3 release4 release5 release6 done precharge_n oradet_ctrl_cosim
 Xcore vin_cdl vin_vdl vsup 0 vcdl vvdl vmid clk trim0 trim1 trim2 trim3 step_on precharge_n decision oradet_core
-Xcap vcdl vvdl vmid vin_vdl 0 oradet_cfilt
+Xcap vcdl vvdl vmid vin_vdl trim0 trim1 trim2 trim3 precharge_n 0 oradet_cfilt
 * driver input and wire
 Cdec decision 0 8f
 
-* KLU is about a fifth faster than the default solver on this netlist. Device
-* bypass stays off, because it moved the 40 mA step's recovery at ss_cold from
-* 516 to 585 ns and the latency at phase 4 from 2.68 to 3.04 ns.
-.option klu
+* Use the default solver. KLU refactors in the pivot order of an earlier
+* factorisation, and on the resized line that order took up to ten times
+* the Newton iterations. Device bypass stays off, because it moved the 40 mA
+* step's recovery at ss_cold from 516 to 585 ns and the latency at phase 4
+* from 2.68 to 3.04 ns.
 
 .control
 set num_threads=1

@@ -382,16 +382,18 @@ These cases were seen in runs of the design while the corners were worked.
        bench calibrates to code 6 with a 10 ps step limit and to code 7
        with 5 ps.
      - serious
-     - Not fixed yet. The resized line moves every offset, and the step
-       check is to be repeated on it.
-     - ``make step-check`` (doc/records).
+     - The resized line with the third filter attempt puts the ff_hot
+       offset near 3 mV, inside code 8. The calibration bench (20 ps) and
+       the trip bench (10 and 5 ps) both land on code 8 at tt and ff_hot,
+       and the trip bench at ss_cold too.
+     - rows ``code_centred_trip`` and ``code_centred_system``; ``make
+       step-check`` (doc/records), to be repeated on this line.
    * - E3
      - A switched C_CDL section that is out at reset powers up at 0 V and
        pulls vcdl down when the search first brings it back.
      - serious
-     - Each section gets a precharge pfet (second filter attempt, not
-       merged yet).
-     - trip bench at ff_hot in the filter attempt's work tree.
+     - Each section gets a precharge pfet.
+     - trip bench at ff_hot (row ``code_centred_trip``).
    * - E4
      - The second resized line runs the band bench at ff_hot more than three
        times slower, with many rejected time points, so the run does not
@@ -399,6 +401,5 @@ These cases were seen in runs of the design while the corners were worked.
      - serious
      - KLU refactors in an old pivot order, which lost accuracy at the
        rising sampler's outputs. The default solver gives the same figures
-       and every band run finished. The change waits with the unmerged
-       line.
-     - band bench at every corner, parts 0 and 1, in the line's work tree.
+       and every band run finished. Every bench with a line uses it.
+     - band bench at every corner, parts 0 and 1.

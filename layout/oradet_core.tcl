@@ -1,56 +1,67 @@
 # ORADET sensor core layout
 
-# Line stage devices
-set stage_ps_w 4.0
+# Line stage devices, starving widths are totals over both fingers
+set stage_ps_w 6.0
 set stage_ps_l 0.25
-set stage_ns_w 2.0
+set stage_ns_w 6.0
 set stage_ns_l 0.25
-set stage_p_w 0.42
+set stage_starve_nf 2
+set stage_p_w 1.0
 set stage_p_l 0.15
-set stage_n_w 0.42
-set stage_n_l 0.15
+set stage_n_w 0.84
+set stage_n_l 0.25
 
-# Line output buffers
-set buffer_pa_w 0.84
-set buffer_na_w 0.42
-set buffer_pb_w 1.68
-set buffer_nb_w 0.84
+# Line output buffers and the dummy on out, all one size
+set buffer_p_w 1.68
+set buffer_n_w 1.2
 set buffer_l 0.15
 
-# Filter resistor sections, finger width and finger counts
+# Filter resistor, fixed part and binary sections as fingers of one length
 set rfilt_l 0.15
-set rfilt_finger 2.75
-set rfilt_base_w 2.5
-set rfilt_base_nf 7
+set rfilt_fixed_finger 5.4
+set rfilt_fixed_nf 9
+set rfilt_section_finger 5.5
 set rfilt_section_nf {16 8 4 2}
 
+# Filter resistor gate divider and bit drivers
+# Each diode is drawn as twenty 12.5 um devices in parallel, which keeps the
+# gate block about 44 um tall.
+set rfilt_diode_w 250.0
+set rfilt_diode_l 0.25
+set rfilt_diode_split 20
+set rfilt_divider_top_l 5.75
+set rfilt_divider_bottom_l 23
+set rfilt_driver_w 0.42
+set rfilt_driver_l 0.15
+
 # Precharge switches and step bypass
-set precharge_finger 3.0
-set precharge_nf 8
+set precharge_finger 4.5
+set precharge_nf 16
 set bypass_finger 3.75
 set bypass_nf 16
 set switch_l 0.15
 
-# Poly resistors, width and length in um
-set step_w 5.73
-set step_l 2.3
+# Poly resistor lengths in um
+set step_l 1.58
 set sink_cdl_l 50
 set sink_vdl_l 50
-set bias_r_l 40
-set poly_w 0.35
+set bias_r_l 30
 
 # Bias devices
-set bias_diode_w 0.5
+set bias_diode_w 1.0
 set bias_diode_l 0.25
-set bias_mirror_p_w 1.0
+set bias_mirror_n_w 1.0
+set bias_mirror_n_l 1.0
+set bias_mirror_p_w 0.9
+set bias_mirror_p_l 0.25
 set bias_cap_w 4.0
 set bias_cap_l 2.0
 
 # Arbiter output trims, um of met3 track added at the outer end
 # Wire inside the split and the StrongARM shifts each sampler's threshold,
 # and the clock input's track is longer than the data input's. The trims
-# load the data inputs until both thresholds match the schematic at tt.
-set output_trim {cdl 0 vdl 49.4 cdlb 0 vdlb 7.6}
+# load the line outputs until both thresholds match the schematic at tt.
+set output_trim {cdl 0 vdl 25.0 cdlb 0 vdlb 0}
 
 set lines_count 12
 set out_dir build/layout
@@ -62,6 +73,7 @@ units internal
 cellname rename (UNNAMED) oradet_core
 box values 0 0 0 0
 
+# ---------------------------------------------------------------- drawing helpers
 # Convert microns to internal units (5 nm)
 proc u {x} {return [expr {int(round($x * 200.0))}]}
 
@@ -128,6 +140,17 @@ proc via3_area {x0 y0 x1 y1} {
     rect metal3 $x0 $y0 $x1 $y1
     rect metal4 $x0 $y0 $x1 $y1
     rect via3 [expr {$x0 + 8}] [expr {$y0 + 8}] [expr {$x1 - 8}] [expr {$y1 - 8}]
+}
+
+proc via4_area {x0 y0 x1 y1} {
+    rect metal4 $x0 $y0 $x1 $y1
+    rect metal5 $x0 $y0 $x1 $y1
+    rect via4 [expr {$x0 + 26}] [expr {$y0 + 26}] [expr {$x1 - 26}] [expr {$y1 - 26}]
+}
+
+proc up_to_m4 {x0 y0 x1 y1} {
+    via2_area $x0 $y0 $x1 $y1
+    via3_area $x0 $y0 $x1 $y1
 }
 
 # Bounding box of one layer's paint under a box, empty when none
@@ -213,6 +236,10 @@ proc strip_y {dev i} {
     lassign [lindex [dict get $dev strips] $i] - y0 - y1
     return [list $y0 $y1]
 }
+proc strip_height {dev} {
+    lassign [strip_y $dev 0] y0 y1
+    return [expr {$y1 - $y0}]
+}
 proc pad_centre {dev side} {
     lassign [dict get $dev $side] x0 y0 x1 y1
     return [list [expr {($x0 + $x1) / 2}] [expr {($y0 + $y1) / 2}]]
@@ -227,197 +254,9 @@ proc mos {type w l {nf 1}} {
     return [list w $w l $l nf $nf]
 }
 
-# ---------------------------------------------------------------- delay lines
-# Rows from the top: CDL stage 1, VDL stage 1, ... then both buffer rows.
-# Each row runs left to right from the line supply to VSSV, so every
-# source and drain joint is a short horizontal met1 bridge.
-
-set stage_ps [mos p $stage_ps_w $stage_ps_l]
-set stage_ns [mos n $stage_ns_w $stage_ns_l]
-set stage_p [mos p $stage_p_w $stage_p_l]
-set stage_n [mos n $stage_n_w $stage_n_l]
-
-set row_names {}
-for {set k 1} {$k <= $lines_count} {incr k} {
-    lappend row_names [list cdl $k stage] [list vdl $k stage]
-}
-lappend row_names {cdl a buffer} {vdl a buffer} {cdl b buffer} {vdl b buffer}
-
-# Measure the stage devices on the first row to fix the slots
-set probe [device pfet_01v8 probe_ps {left 0} 0 $stage_ps]
-set row_pitch [expr {[height_of $probe] + [u 1.3]}]
-select cell probe_ps
-delete
-
-set slot_gap_pn [u 1.6]
-set middle_gap [u 5.0]
-set rows {}
-set row_index 0
-foreach row $row_names {
-    lassign $row line k type
-    set cy [expr {-$row_index * $row_pitch}]
-    if {$row_index >= $lines_count} {set cy [expr {$cy - $middle_gap}]}
-    set tag ${line}_$k
-    if {$type eq "stage"} {
-        set ps [device pfet_01v8 ${tag}_ps {left 0} $cy $stage_ps]
-        set x [lindex [dict get $ps bbox] 2]
-        set p [device pfet_01v8 ${tag}_p [list left $x] $cy $stage_p]
-        set x [expr {[lindex [dict get $p bbox] 2] + $slot_gap_pn}]
-        set n [device nfet_01v8 ${tag}_n [list left $x] $cy $stage_n]
-        set x [expr {[lindex [dict get $n bbox] 2] + [u 0.3]}]
-        set ns [device nfet_01v8 ${tag}_ns [list left $x] $cy $stage_ns]
-        set slot_p [lindex [dict get $p bbox] 0]
-        set slot_n [lindex [dict get $n bbox] 0]
-        set slot_end [lindex [dict get $ns bbox] 2]
-        dict set rows $row_index [dict create line $line type stage cy $cy ps $ps p $p n $n ns $ns]
-    } else {
-        if {$k eq "a"} {
-            set pw $buffer_pa_w; set nw $buffer_na_w
-        } else {
-            set pw $buffer_pb_w; set nw $buffer_nb_w
-        }
-        set p [device pfet_01v8 ${tag}_p [list left $slot_p] $cy [mos p $pw $buffer_l]]
-        set n [device nfet_01v8 ${tag}_n [list left $slot_n] $cy [mos n $nw $buffer_l]]
-        dict set rows $row_index [dict create line $line type buffer cy $cy p $p n $n]
-    }
-    incr row_index
-}
-set row_count $row_index
-
-# Bus and track positions
-set bus_width [u 2.4]
-set vcdl_x [expr {-[u 2.0]}]
-set vvdl_x [expr {$vcdl_x - $bus_width - [u 0.6]}]
-set vssv_x [expr {$slot_end + [u 1.2] + $bus_width / 2}]
-set p_right [lindex [dict get [dict get $rows 0] p bbox] 2]
-set hop_x(cdl) [expr {$p_right + [u 0.45]}]
-set hop_x(vdl) [expr {$p_right + [u 1.05]}]
-set vbp_x [lindex [pad_centre [dict get [dict get $rows 0] ps] top] 0]
-set vbn_x [lindex [pad_centre [dict get [dict get $rows 0] ns] top] 0]
-
 proc bridge {da ia db ib cy height} {
     hwire metal1 [strip_x $da $ia] [strip_x $db $ib] $cy $height
 }
-
-proc strip_height {dev} {
-    lassign [strip_y $dev 0] y0 y1
-    return [expr {$y1 - $y0}]
-}
-
-# Wire each row and remember where its input and output land
-foreach row_index [dict keys $rows] {
-    set row [dict get $rows $row_index]
-    set cy [dict get $row cy]
-    set line [dict get $row line]
-    set p [dict get $row p]
-    set n [dict get $row n]
-    set bus_x [expr {$line eq "cdl" ? $vcdl_x : $vvdl_x}]
-
-    # Connect the supply end and the ring of the first pfet
-    if {[dict get $row type] eq "stage"} {
-        set first [dict get $row ps]
-        set last [dict get $row ns]
-        bridge $first 1 $p 0 $cy [expr {min([strip_height $first], [strip_height $p])}]
-        bridge $n 1 $last 0 $cy [expr {min([strip_height $n], [strip_height $last])}]
-    } else {
-        set first $p
-        set last $n
-    }
-    # Stage supply stub: 1 um met1, 3 um to the bus, 3 squares, 0.4 ohm at
-    # one stage's share of the line current
-    set supply_h [expr {max(80, min([strip_height $first], [u 1.0]))}]
-    hwire metal1 $bus_x [strip_x $first 0] $cy $supply_h
-    mcon [expr {[lindex [dict get $first ring] 0] + 17}] $cy
-    via1_area [expr {$bus_x - 40}] [expr {$cy - $supply_h / 2}] [expr {$bus_x + 40}] [expr {$cy + $supply_h / 2}]
-    via2_area [expr {$bus_x - 40}] [expr {$cy - $supply_h / 2}] [expr {$bus_x + 40}] [expr {$cy + $supply_h / 2}]
-
-    # Connect VSSV and the ring of the last nfet
-    set ground_h [expr {max(80, min([strip_height $last], [u 1.0]))}]
-    set last_strip [expr {[llength [dict get $last strips]] - 1}]
-    hwire metal1 [strip_x $last $last_strip] $vssv_x $cy $ground_h
-    mcon [expr {[lindex [dict get $last ring] 2] - 17}] $cy
-    via1_area [expr {$vssv_x - 40}] [expr {$cy - $ground_h / 2}] [expr {$vssv_x + 40}] [expr {$cy + $ground_h / 2}]
-    via2_area [expr {$vssv_x - 40}] [expr {$cy - $ground_h / 2}] [expr {$vssv_x + 40}] [expr {$cy + $ground_h / 2}]
-
-    # Output bridge between the switching pair
-    bridge $p 1 $n 0 $cy 64
-    set x [set hop_x($line)]
-    via1 $x $cy
-    dict set rows $row_index out_y $cy
-
-    # Input bar over both gates, lifted clear of the output via
-    lassign [pad_centre $p top] pgx pgy
-    lassign [pad_centre $n top] ngx ngy
-    set in_y [expr {max([lindex [dict get $p top] 3], [lindex [dict get $n top] 3]) + [u 0.35]}]
-    vwire metal1 $pgx $pgy [expr {$in_y + 23}] 58
-    vwire metal1 $ngx $ngy [expr {$in_y + 23}] 58
-    hwire metal1 [expr {$pgx - 29}] [expr {$ngx + 29}] $in_y 46
-    via1 $x $in_y
-    dict set rows $row_index in_y $in_y
-
-    # Starving gates onto the bias tracks
-    if {[dict get $row type] eq "stage"} {
-        foreach {dev} [list [dict get $row ps] [dict get $row ns]] {
-            lassign [pad_centre $dev top] gx gy
-            set vy [expr {[lindex [dict get $dev top] 3] + [u 0.3]}]
-            vwire metal1 $gx $gy [expr {$vy + 32}] 58
-            via1 $gx $vy
-        }
-    }
-}
-
-# Signal hops, each line on its own met2 track, output down to the next input
-set column_top [expr {[lindex [dict get [dict get $rows 0] ps bbox] 3] + [u 1.5]}]
-set last_row [dict get $rows [expr {$row_count - 1}]]
-set column_bottom [expr {[lindex [dict get $last_row p bbox] 1] - [u 1.5]}]
-foreach line {cdl vdl} {
-    set previous_out {}
-    foreach row_index [dict keys $rows] {
-        set row [dict get $rows $row_index]
-        if {[dict get $row line] ne $line} continue
-        set x $hop_x($line)
-        if {$previous_out eq ""} {
-            vwire metal2 $x [dict get $row in_y] $column_top 64
-        } else {
-            vwire metal2 $x $previous_out [dict get $row in_y] 64
-        }
-        set previous_out [dict get $row out_y]
-        dict set last_of $line $row_index
-    }
-    vwire metal2 $x $previous_out $column_bottom 64
-}
-
-# Bias tracks over every stage row
-set first_stage [dict get $rows 0]
-set last_stage [dict get $rows [expr {2 * $lines_count - 1}]]
-foreach {name slot} {vbp ps vbn ns} {
-    set x [lindex [pad_centre [dict get $first_stage $slot] top] 0]
-    set y0 [expr {[lindex [dict get $last_stage $slot top] 3] + [u 0.3]}]
-    set y1 [expr {[lindex [dict get $first_stage $slot top] 3] + [u 0.3]}]
-    vwire metal2 $x $y0 $y1 64
-    set track_x($name) $x
-}
-
-# Complementary outputs, from the second buffers' input bars
-set complement_x(cdl) [expr {$track_x(vbn) + [u 0.6]}]
-set complement_x(vdl) $track_x(vbn)
-foreach line {cdl vdl} {
-    set row [dict get $rows [dict get $last_of $line]]
-    set y [dict get $row in_y]
-    set x $complement_x($line)
-    hwire metal1 [lindex [pad_centre [dict get $row n] top] 0] [expr {$x + 32}] $y 46
-    via1 $x $y
-    vwire metal2 $x $y $column_bottom 64
-}
-
-# Line supplies and VSSV, met3 buses beside the column
-# vcdl and vvdl buses: 2.4 um met3, 215 um long, 90 squares at 0.047 ohm/sq,
-# 4.2 ohm end to end and about 2 ohm seen by the line current spread along it
-set bus_top [expr {$column_top + [u 1.0]}]
-set bus_bottom $column_bottom
-vwire metal3 $vcdl_x $bus_bottom $bus_top $bus_width
-vwire metal3 $vvdl_x $bus_bottom $bus_top $bus_width
-vwire metal3 $vssv_x $bus_bottom $bus_top $bus_width
 
 # Rise from met1 to a met3 track, nfets on met2 and pfets on met4, so the
 # two rows never meet in the channel
@@ -435,12 +274,254 @@ proc riser {type x y track} {
     }
 }
 
+proc unique {items} {
+    set result {}
+    foreach item $items {
+        if {$item ni $result} {lappend result $item}
+    }
+    return $result
+}
+
+proc pin {name layer x0 y0 x1 y1} {
+    box values $x0 $y0 $x1 $y1
+    label $name c $layer
+}
+
+# ---------------------------------------------------------------- delay lines
+# Rows from the top: CDL stage 1, VDL stage 1, ... then the output stage.
+# Each row runs left to right from the line supply to VSSV. The joints of
+# the switching pair are met1 bridges, and those of the two finger starving
+# devices hop over their outer strips on met2.
+
+proc row_y {row_index} {
+    global row_pitch lines_count middle_gap
+    set cy [expr {-$row_index * $row_pitch}]
+    if {$row_index >= $lines_count} {set cy [expr {$cy - $middle_gap}]}
+    return $cy
+}
+
+proc line_stage_rows {} {
+    global lines_count rows row_pitch slot_gap_pn slot_p slot_n slot_end
+    global stage_ps_w stage_ps_l stage_ns_w stage_ns_l stage_starve_nf stage_p_w stage_p_l stage_n_w stage_n_l
+    set stage_ps [mos p [expr {$stage_ps_w / $stage_starve_nf}] $stage_ps_l $stage_starve_nf]
+    set stage_ns [mos n [expr {$stage_ns_w / $stage_starve_nf}] $stage_ns_l $stage_starve_nf]
+    set stage_p [mos p $stage_p_w $stage_p_l]
+    set stage_n [mos n $stage_n_w $stage_n_l]
+
+    # Measure the starving pfet to fix the row pitch
+    # Rows stand 1.3 um apart, the well spacing between the two line supplies.
+    set probe [device pfet_01v8 probe_ps {left 0} 0 $stage_ps]
+    set row_pitch [expr {[height_of $probe] + [u 1.3]}]
+    select cell probe_ps
+    delete
+
+    # Place both lines, stage by stage
+    set row_index 0
+    for {set k 1} {$k <= $lines_count} {incr k} {
+        foreach line {cdl vdl} {
+            set cy [row_y $row_index]
+            set tag ${line}_$k
+            set ps [device pfet_01v8 ${tag}_ps {left 0} $cy $stage_ps]
+            set x [lindex [dict get $ps bbox] 2]
+            set p [device pfet_01v8 ${tag}_p [list left $x] $cy $stage_p]
+            set x [expr {[lindex [dict get $p bbox] 2] + $slot_gap_pn}]
+            set n [device nfet_01v8 ${tag}_n [list left $x] $cy $stage_n]
+            set x [expr {[lindex [dict get $n bbox] 2] + [u 0.3]}]
+            set ns [device nfet_01v8 ${tag}_ns [list left $x] $cy $stage_ns]
+            set slot_p [lindex [dict get $p bbox] 0]
+            set slot_n [lindex [dict get $n bbox] 0]
+            set slot_end [lindex [dict get $ns bbox] 2]
+            dict set rows $row_index [dict create line $line k $k type stage cy $cy ps $ps p $p n $n ns $ns]
+            incr row_index
+        }
+    }
+}
+
+# Join a two finger device's outer strips on met2 below the middle, and its
+# middle strip to a neighbour's strip on met2 above the middle
+proc two_finger_joins {dev neighbour strip cy} {
+    set outer_y [expr {$cy - [u 0.6]}]
+    set middle_y [expr {$cy + [u 0.2]}]
+    via1 [strip_x $dev 0] $outer_y
+    via1 [strip_x $dev 2] $outer_y
+    hwire metal2 [strip_x $dev 0] [strip_x $dev 2] $outer_y 64
+    via1 [strip_x $dev 1] $middle_y
+    via1 [strip_x $neighbour $strip] $middle_y
+    hwire metal2 [strip_x $dev 1] [strip_x $neighbour $strip] $middle_y 64
+}
+
+# The gate pads of two fingers alternate bottom and top. Carry the bottom
+# pad across under the middle strip and lift both to met3 at the top pad's x,
+# each through a via clear of the strip ends.
+proc two_finger_gates {dev} {
+    lassign [dict get $dev top] tx0 ty0 tx1 ty1
+    lassign [dict get $dev bottom] bx0 by0 bx1 by1
+    set x [expr {($tx0 + $tx1) / 2}]
+    rect metal1 $bx0 $by0 $tx1 $by1
+    set low [expr {$by0 - [u 0.3]}]
+    set high [expr {$ty1 + [u 0.3]}]
+    vwire metal1 $x [expr {$low - 32}] $by1 58
+    vwire metal1 $x $ty0 [expr {$high + 32}] 58
+    stack12 $x $low
+    stack12 $x $high
+    return [list $x $low $high]
+}
+
+# Wire one row and remember where its input and output land
+proc wire_line_row {row_index} {
+    global rows vcdl_x vvdl_x vssv_x hop_x
+    set row [dict get $rows $row_index]
+    set cy [dict get $row cy]
+    set line [dict get $row line]
+    set p [dict get $row p]
+    set n [dict get $row n]
+    set bus_x [expr {$line eq "cdl" ? $vcdl_x : $vvdl_x}]
+
+    # Connect the supply end and the ring of the first pfet
+    if {[dict get $row type] eq "stage"} {
+        set first [dict get $row ps]
+        set last [dict get $row ns]
+        two_finger_joins $first $p 0 $cy
+        two_finger_joins $last $n 1 $cy
+    } else {
+        set first $p
+        set last $n
+    }
+    # Stage supply stub: 1 um met1, 2.5 um to the vcdl bus or 5.5 um to the
+    # vvdl bus, 0.3 or 0.7 ohm at one stage's share of the line current
+    set supply_h [expr {max(80, min([strip_height $first], [u 1.0]))}]
+    hwire metal1 $bus_x [strip_x $first 0] $cy $supply_h
+    mcon [expr {[lindex [dict get $first ring] 0] + 17}] $cy
+    via1_area [expr {$bus_x - 40}] [expr {$cy - $supply_h / 2}] [expr {$bus_x + 40}] [expr {$cy + $supply_h / 2}]
+    via2_area [expr {$bus_x - 40}] [expr {$cy - $supply_h / 2}] [expr {$bus_x + 40}] [expr {$cy + $supply_h / 2}]
+
+    # Connect VSSV and the ring of the last nfet
+    set ground_h [expr {max(80, min([strip_height $last], [u 1.0]))}]
+    set last_strip [expr {[llength [dict get $last strips]] - 1}]
+    hwire metal1 [strip_x $last $last_strip] $vssv_x $cy $ground_h
+    mcon [expr {[lindex [dict get $last ring] 2] - 17}] $cy
+    via1_area [expr {$vssv_x - 40}] [expr {$cy - $ground_h / 2}] [expr {$vssv_x + 40}] [expr {$cy + $ground_h / 2}]
+    via2_area [expr {$vssv_x - 40}] [expr {$cy - $ground_h / 2}] [expr {$vssv_x + 40}] [expr {$cy + $ground_h / 2}]
+
+    # Output bridge between the switching pair, left off the track on the dummy
+    bridge $p 1 $n 0 $cy 64
+    set x [set hop_x($line)]
+    if {[dict get $row k] ne "d"} {via1 $x $cy}
+    dict set rows $row_index out_y $cy
+
+    # Input bar over both gates, lifted clear of the output via
+    lassign [pad_centre $p top] pgx pgy
+    lassign [pad_centre $n top] ngx ngy
+    set in_y [expr {max([lindex [dict get $p top] 3], [lindex [dict get $n top] 3]) + [u 0.35]}]
+    vwire metal1 $pgx $pgy [expr {$in_y + 23}] 58
+    vwire metal1 $ngx $ngy [expr {$in_y + 23}] 58
+    hwire metal1 [expr {$pgx - 29}] [expr {$ngx + 29}] $in_y 46
+    via1 $x $in_y
+    dict set rows $row_index in_y $in_y
+    if {[dict get $row k] eq "d"} {dict set rows $row_index out_y $in_y}
+
+    # Starving gates onto the bias tracks
+    if {[dict get $row type] eq "stage"} {
+        dict set rows $row_index vbp_tap [two_finger_gates [dict get $row ps]]
+        dict set rows $row_index vbn_tap [two_finger_gates [dict get $row ns]]
+    }
+}
+
+# Bias tracks on met3 through every stage row
+proc bias_tracks {} {
+    global rows lines_count track_x
+    set first_stage [dict get $rows 0]
+    set last_stage [dict get $rows [expr {2 * $lines_count - 1}]]
+    foreach name {vbp vbn} {
+        lassign [dict get $first_stage ${name}_tap] x - y1
+        lassign [dict get $last_stage ${name}_tap] - y0 -
+        vwire metal3 $x [expr {$y0 - 34}] [expr {$y1 + 34}] 68
+        set track_x($name) $x
+    }
+}
+
+# Output stage: two equal buffers in series and a dummy input on out, each
+# a row in the slots of the switching pair, then the complementary outputs
+# taken from the second buffers' input bars
+proc output_stage {} {
+    global rows lines_count slot_p slot_n buffer_p_w buffer_n_w buffer_l
+    global track_x hop_pitch complement_x column_bottom
+
+    # Place and wire the buffer rows
+    set row_index [expr {2 * $lines_count}]
+    foreach k {a b d} {
+        foreach line {cdl vdl} {
+            set cy [row_y $row_index]
+            set tag ${line}_$k
+            set p [device pfet_01v8 ${tag}_p [list left $slot_p] $cy [mos p $buffer_p_w $buffer_l]]
+            set n [device nfet_01v8 ${tag}_n [list left $slot_n] $cy [mos n $buffer_n_w $buffer_l]]
+            dict set rows $row_index [dict create line $line k $k type buffer cy $cy p $p n $n]
+            wire_line_row $row_index
+            if {$k eq "b"} {set second_of($line) $row_index}
+            incr row_index
+        }
+    }
+    set last_row [dict get $rows [expr {$row_index - 1}]]
+    set column_bottom [expr {[lindex [dict get $last_row p bbox] 1] - [u 1.5]}]
+
+    # Drop the complementary outputs beside the bias tracks
+    set complement_x(cdl) [expr {$track_x(vbn) + $hop_pitch}]
+    set complement_x(vdl) $track_x(vbn)
+    foreach line {cdl vdl} {
+        set row [dict get $rows $second_of($line)]
+        set y [dict get $row in_y]
+        set x $complement_x($line)
+        hwire metal1 [lindex [pad_centre [dict get $row n] top] 0] [expr {$x + 32}] $y 46
+        via1 $x $y
+        vwire metal2 $x $y $column_bottom 64
+    }
+}
+
+# Signal hops, each line on its own met2 track, output down to the next input
+proc signal_hops {} {
+    global rows hop_x column_top column_bottom
+    foreach line {cdl vdl} {
+        set previous_out {}
+        set x $hop_x($line)
+        foreach row_index [lsort -integer [dict keys $rows]] {
+            set row [dict get $rows $row_index]
+            if {[dict get $row line] ne $line} continue
+            if {$previous_out eq ""} {
+                vwire metal2 $x [dict get $row in_y] $column_top 64
+            } else {
+                vwire metal2 $x $previous_out [dict get $row in_y] 64
+            }
+            set previous_out [dict get $row out_y]
+        }
+        vwire metal2 $x $previous_out $column_bottom 64
+    }
+
+    # Clock into the first stage of both lines
+    hwire metal2 [expr {$hop_x(cdl) - 32}] [expr {$hop_x(vdl) + 32}] [expr {$column_top - 32}] 64
+}
+
+# Line supplies and VSSV, met3 buses beside the column
+# vcdl and vvdl buses: 2.4 um met3, 201 um long, 84 squares at 0.047 ohm/sq,
+# 3.9 ohm end to end and about 2 ohm seen by the line current spread along
+# it, 0.2 mV on each line alike
+proc line_buses {} {
+    global vcdl_x vvdl_x vssv_x bus_width bus_top bus_bottom column_top column_bottom
+    set bus_top [expr {$column_top + [u 1.0]}]
+    set bus_bottom $column_bottom
+    vwire metal3 $vcdl_x $bus_bottom $bus_top $bus_width
+    vwire metal3 $vvdl_x $bus_bottom $bus_top $bus_width
+    vwire metal3 $vssv_x $bus_bottom $bus_top $bus_width
+}
+
 # ---------------------------------------------------------------- channel blocks
 # A row of nfets below a row of pfets, with one met3 track a net between
 # them. Every drain and source leaves its strip on met1 into the gap beside
 # the device and rises on met2, and every gate does so from its pad.
 # A device is {name n|p w l gate left right}. Wells of a pfet row are
-# merged, and a ring is tied where a strip sits on the body net.
+# merged, and a ring is tied where a strip sits on the body net. A poly
+# resistor {name r w l - top bottom} stands right of both rows, centred on
+# the channel, and rises from its top pad on its left and from its bottom
+# pad on its right.
 # A mirrored block grows leftwards from x0 as the mirror image of the same
 # list grown rightwards. Nets listed in equal get tracks of one span.
 proc channel_block {prefix x0 y0 devices nets pbody {mirror 0} {equal {}}} {
@@ -458,12 +539,14 @@ proc channel_block {prefix x0 y0 devices nets pbody {mirror 0} {equal {}}} {
 
     # Place the nfet row, then the pfet row above the channel
     set top_n $y0
+    set bottom $y0
     foreach d $devices {
         lassign $d name type w l gate left right
         if {$type ne "n"} continue
         set dev [device nfet_01v8 ${prefix}_$name [list $side $x(n)] $y0 [mos n $w $l]]
         set x(n) [next_slot $dev $gap $mirror]
         set top_n [expr {max($top_n, [lindex [dict get $dev bbox] 3])}]
+        set bottom [expr {min($bottom, [lindex [dict get $dev bbox] 1])}]
         lappend placed [list $dev $d]
     }
     set channel_y0 [expr {$top_n + $margin}]
@@ -484,6 +567,21 @@ proc channel_block {prefix x0 y0 devices nets pbody {mirror 0} {equal {}}} {
         lappend p_devices $dev
     }
 
+    # Stand the resistors beside both rows
+    set x(r) [expr {max($x(n), $x(p)) + [u 1.4]}]
+    set top [expr {$yp + [u [expr {$max_pw / 2.0 + 1.3}]]}]
+    foreach d $devices {
+        lassign $d name type w l gate left right
+        if {$type ne "r"} continue
+        set kind res_high_po_[string map {. p} [format %.2f $w]]
+        set cy [expr {($channel_y0 + $channel_y1) / 2}]
+        set dev [device $kind ${prefix}_$name [list left $x(r)] $cy [list l $l]]
+        set x(r) [next_slot $dev [expr {$gap + [u 1.4]}] 0]
+        set top [expr {max($top, [lindex [dict get $dev bbox] 3])}]
+        set bottom [expr {min($bottom, [lindex [dict get $dev bbox] 1])}]
+        lappend placed [list $dev $d]
+    }
+
     # Merge the pfet wells
     if {[llength $p_devices] > 0} {
         set first [dict get [lindex $p_devices 0] bbox]
@@ -500,6 +598,20 @@ proc channel_block {prefix x0 y0 devices nets pbody {mirror 0} {equal {}}} {
     foreach item $placed {
         lassign $item dev d
         lassign $d name type w l gate left right
+        if {$type eq "r"} {
+            lassign [dict get $dev bbox] bx0 - bx1 -
+            foreach {net end sx} [list $left top [expr {$bx0 - [u 0.4]}] $right bottom [expr {$bx1 + [u 0.4]}]] {
+                lassign [dict get $dev $end] - py0 - py1
+                set hx [lindex [pad_centre $dev $end] 0]
+                set py [expr {$end eq "top" ? $py1 - 40 : $py0 + 40}]
+                via1 $hx $py
+                hwire metal2 $hx $sx $py 64
+                vwire metal2 $sx $py $track_y($net) 64
+                via2 $sx $track_y($net)
+                lappend spans($net) $sx
+            }
+            continue
+        }
         if {$mirror} {lassign [list $right $left] left right}
         set cy [dict get $dev cy]
         lassign [dict get $dev bbox] bx0 by0 bx1 by1
@@ -542,10 +654,11 @@ proc channel_block {prefix x0 y0 devices nets pbody {mirror 0} {equal {}}} {
         hwire metal3 $xa $xb $track_y($net) 80
         dict set result $net [list $xa $xb $track_y($net)]
     }
-    set outer [expr {$mirror ? min($x(n), $x(p)) + $gap : max($x(n), $x(p)) - $gap}]
+    set outer [expr {$mirror ? min($x(n), $x(p)) + $gap : max($x(n), $x(p), $x(r) - [u 1.4]) - $gap}]
     dict set result _outer $outer
     dict set result _right [expr {max($x0, $outer)}]
-    dict set result _top [expr {$yp + [u [expr {$max_pw / 2.0 + 1.3}]]}]
+    dict set result _top $top
+    dict set result _bottom $bottom
     return $result
 }
 
@@ -611,100 +724,85 @@ proc sampler_pairs {s} {
     return [list [list ${s}vdlp ${s}vdln] [list ${s}x1 ${s}x2] [list ${s}on ${s}op]]
 }
 
-# Place both halves about the axis of the column's output pairs
-set axis2 [expr {$hop_x(vdl) + $complement_x(vdl)}]
-set inner [expr {$complement_x(cdl) + [u 5.5]}]
-set arbiter_y0 [expr {$column_bottom - [u 24.0]}]
-set fall [channel_block arb_f $inner $arbiter_y0 [sampler_half f_ cdlb vdlb q_fall] \
-              [sampler_nets f_ cdlb vdlb q_fall] VDDV 0 [sampler_pairs f_]]
-set rise [channel_block arb_r [expr {$axis2 - $inner}] $arbiter_y0 [sampler_half r_ cdl vdl q_rise] \
-              [sampler_nets r_ cdl vdl q_rise] VDDV 1 [sampler_pairs r_]]
+proc arbiter {} {
+    global hop_x complement_x column_bottom output_trim vssv_x bus_bottom rise fall or_gate
 
-# Drop the line outputs straight down the gap onto their tracks
-foreach {half net x} [list $rise cdl $hop_x(cdl) $rise vdl $hop_x(vdl) \
-                           $fall cdlb $complement_x(cdl) $fall vdlb $complement_x(vdl)] {
-    lassign [dict get $half $net] xa xb y
-    vwire metal2 $x $y $column_bottom 64
-    via2 $x $y
-    hwire metal3 [expr {min($x - 34, $xa)}] [expr {max($x + 34, $xb)}] $y 80
-}
+    # Place both halves about the axis of the column's output pairs
+    set axis2 [expr {$hop_x(vdl) + $complement_x(vdl)}]
+    set inner [expr {$complement_x(cdl) + [u 5.5]}]
+    set arbiter_y0 [expr {$column_bottom - [u 24.0]}]
+    set fall [channel_block arb_f $inner $arbiter_y0 [sampler_half f_ cdlb vdlb q_fall] \
+                  [sampler_nets f_ cdlb vdlb q_fall] VDDV 0 [sampler_pairs f_]]
+    set rise [channel_block arb_r [expr {$axis2 - $inner}] $arbiter_y0 [sampler_half r_ cdl vdl q_rise] \
+                  [sampler_nets r_ cdl vdl q_rise] VDDV 1 [sampler_pairs r_]]
 
-# Trim the line outputs outwards, each with the supply track beside it
-foreach {half sign net supply} [list $rise -1 cdl VDDV $rise -1 vdl VSSV $fall 1 cdlb VDDV $fall 1 vdlb VSSV] {
-    lassign [dict get $half $net] xa xb
-    set trim [u [dict get $output_trim $net]]
-    set end [expr {$sign < 0 ? $xa - $trim : $xb + $trim}]
-    foreach track [list $net $supply] {
-        lassign [dict get $half $track] xa xb y
-        hwire metal3 [expr {min($xa, $end)}] [expr {max($xb, $end)}] $y 80
+    # Drop the line outputs straight down the gap onto their tracks
+    foreach {half net x} [list $rise cdl $hop_x(cdl) $rise vdl $hop_x(vdl) \
+                               $fall cdlb $complement_x(cdl) $fall vdlb $complement_x(vdl)] {
+        lassign [dict get $half $net] xa xb y
+        vwire metal2 $x $y $column_bottom 64
+        via2 $x $y
+        hwire metal3 [expr {min($x - 34, $xa)}] [expr {max($x + 34, $xb)}] $y 80
     }
-}
 
-# Place the OR gate below the gap
-set or_devices {
-    {or_3 n 0.42 0.15 q_rise VSSV nor}
-    {or_6 n 1 0.15 nor decision VSSV}
-    {or_4 n 0.42 0.15 q_fall nor VSSV}
-    {or_1 p 1 0.15 q_rise VDDV nor1}
-    {or_2 p 1 0.15 q_fall nor1 nor}
-    {or_5 p 2 0.15 nor decision VDDV}
-}
-set or_gate [channel_block or [expr {$axis2 / 2 - [u 4.77]}] [expr {$arbiter_y0 - [u 19.0]}] \
-                 $or_devices {VSSV q_rise nor nor1 decision q_fall VDDV} VDDV]
+    # Trim the line outputs outwards, each with the supply track beside it
+    foreach {half sign net supply} [list $rise -1 cdl VDDV $rise -1 vdl VSSV $fall 1 cdlb VDDV $fall 1 vdlb VSSV] {
+        lassign [dict get $half $net] xa xb
+        set trim [u [dict get $output_trim $net]]
+        set end [expr {$sign < 0 ? $xa - $trim : $xb + $trim}]
+        foreach track [list $net $supply] {
+            lassign [dict get $half $track] xa xb y
+            hwire metal3 [expr {min($xa, $end)}] [expr {max($xb, $end)}] $y 80
+        }
+    }
 
-# Run the latch outputs and OR supplies down the gap, outside the line outputs
-set side_x(q_fall) [expr {$inner - [u 1.2]}]
-set side_x(VDDV) [expr {$inner - [u 1.9]}]
-set side_x(q_rise) [expr {$axis2 - $side_x(q_fall)}]
-set side_x(VSSV) [expr {$axis2 - $side_x(VDDV)}]
-foreach {net half} [list q_rise $rise q_fall $fall VSSV $rise VDDV $fall] {
-    set x $side_x($net)
-    lassign [dict get $half $net] xa xb y
-    lassign [dict get $or_gate $net] oa ob oy
-    vwire metal2 $x $oy $y 64
-    via2 $x $y
-    via2 $x $oy
-    hwire metal3 [expr {min($x - 34, $xa)}] [expr {max($x + 34, $xb)}] $y 80
-    hwire metal3 [expr {min($x - 34, $oa)}] [expr {max($x + 34, $ob)}] $oy 80
-}
+    # Place the OR gate below the gap
+    set or_devices {
+        {or_3 n 0.42 0.15 q_rise VSSV nor}
+        {or_6 n 1 0.15 nor decision VSSV}
+        {or_4 n 0.42 0.15 q_fall nor VSSV}
+        {or_1 p 1 0.15 q_rise VDDV nor1}
+        {or_2 p 1 0.15 q_fall nor1 nor}
+        {or_5 p 2 0.15 nor decision VDDV}
+    }
+    set or_gate [channel_block or [expr {$axis2 / 2 - [u 4.77]}] [expr {$arbiter_y0 - [u 19.0]}] \
+                     $or_devices {VSSV q_rise nor nor1 decision q_fall VDDV} VDDV]
 
-# Join the supplies of both halves across the gap
-foreach net {VSSV VDDV} {
-    lassign [dict get $rise $net] - xb y
-    lassign [dict get $fall $net] xa - -
-    hwire metal3 $xb $xa $y 80
-}
+    # Run the latch outputs and OR supplies down the gap, outside the line outputs
+    set side_x(q_fall) [expr {$inner - [u 1.2]}]
+    set side_x(VDDV) [expr {$inner - [u 1.9]}]
+    set side_x(q_rise) [expr {$axis2 - $side_x(q_fall)}]
+    set side_x(VSSV) [expr {$axis2 - $side_x(VDDV)}]
+    foreach {net half} [list q_rise $rise q_fall $fall VSSV $rise VDDV $fall] {
+        set x $side_x($net)
+        lassign [dict get $half $net] xa xb y
+        lassign [dict get $or_gate $net] oa ob oy
+        vwire metal2 $x $oy $y 64
+        via2 $x $y
+        via2 $x $oy
+        hwire metal3 [expr {min($x - 34, $xa)}] [expr {max($x + 34, $xb)}] $y 80
+        hwire metal3 [expr {min($x - 34, $oa)}] [expr {max($x + 34, $ob)}] $oy 80
+    }
 
-# Bring VSSV from the column bus on met4 down the axis
-set axis_x [expr {$axis2 / 2}]
-set vssv_y [lindex [dict get $rise VSSV] 2]
-set turn [expr {$column_bottom - [u 1.0]}]
-via3_area [expr {$vssv_x - 40}] [expr {$turn - 40}] [expr {$vssv_x + 40}] $bus_bottom
-vwire metal3 $vssv_x [expr {$turn - 40}] $bus_bottom 80
-hwire metal4 [expr {$axis_x - 40}] [expr {$vssv_x + 40}] $turn 80
-vwire metal4 $axis_x [expr {$vssv_y - 40}] [expr {$turn + 40}] 80
-via3 $axis_x $vssv_y
+    # Join the supplies of both halves across the gap
+    foreach net {VSSV VDDV} {
+        lassign [dict get $rise $net] - xb y
+        lassign [dict get $fall $net] xa - -
+        hwire metal3 $xb $xa $y 80
+    }
+
+    # Bring VSSV from the column bus on met4 down the axis
+    set axis_x [expr {$axis2 / 2}]
+    set vssv_y [lindex [dict get $rise VSSV] 2]
+    set turn [expr {$column_bottom - [u 1.0]}]
+    via3_area [expr {$vssv_x - 40}] [expr {$turn - 40}] [expr {$vssv_x + 40}] $bus_bottom
+    vwire metal3 $vssv_x [expr {$turn - 40}] $bus_bottom 80
+    hwire metal4 [expr {$axis_x - 40}] [expr {$vssv_x + 40}] $turn 80
+    vwire metal4 $axis_x [expr {$vssv_y - 40}] [expr {$turn + 40}] 80
+    via3 $axis_x $vssv_y
+}
 
 # ---------------------------------------------------------------- bias
-set gap_top [expr {-($lines_count - 1) * $row_pitch - $row_pitch / 2}]
-set gap_bottom [expr {-$lines_count * $row_pitch - $middle_gap + $row_pitch / 2}]
-set gap_mid [expr {($gap_top + $gap_bottom) / 2}]
-set bias_x0 [expr {$vssv_x + $bus_width / 2 + [u 5.0]}]
-set bias_devices [list \
-    [list md n $bias_diode_w $bias_diode_l vbn VSSV vbn] \
-    [list mm n $bias_diode_w $bias_diode_l vbn VSSV vbp] \
-    [list cn n $bias_cap_w $bias_cap_l vbn VSSV VSSV] \
-    [list mp p $bias_mirror_p_w $bias_diode_l vbp vcdl vbp] \
-    [list cp p $bias_cap_w $bias_cap_l vbp vcdl vcdl]]
-# The copy on vvdl is a load only, placed below the working bias
-set bias_y0 [expr {$gap_mid - [u 6.0]}]
-set bias [channel_block bias $bias_x0 $bias_y0 $bias_devices {vcdl vbp vbn VSSV} vcdl]
-set copy_devices {}
-foreach d $bias_devices {
-    lappend copy_devices [string map {vcdl vvdl vbp vbpd vbn vbnd} $d]
-}
-set copy [channel_block biasd $bias_x0 [expr {$bias_y0 - [u 24.0]}] $copy_devices {vvdl vbpd vbnd VSSV} vvdl]
-
 # Reference resistors beside the blocks, supply at the top, vbn at the bottom
 proc reference {name block supply vbn x cy length} {
     set rb [device res_high_po_0p35 $name $x $cy [list l $length]]
@@ -721,42 +819,68 @@ proc reference {name block supply vbn x cy length} {
         hwire metal3 $xb [expr {$sx + 34}] $ty 80
     }
 }
-set rb_x [expr {[dict get $bias _right] + [u 3.0]}]
-reference bias_rb $bias vcdl vbn $rb_x $gap_mid $bias_r_l
-reference biasd_rb $copy vvdl vbnd [expr {$rb_x + [u 4.0]}] [expr {$gap_mid - [u 26.0]}] $bias_r_l
 
-# Bias nets cross the column in the gap between stage 6 and stage 7
-# vcdl feed to the bias: 1 um met1, about 25 um, 25 squares, 3.1 ohm at 20 uA
-set k 0
-foreach {net x width block} [list vbp $track_x(vbp) 64 $bias vbn $track_x(vbn) 64 $bias vcdl $vcdl_x 200 $bias vvdl $vvdl_x 200 $copy] {
-    set y [expr {$gap_mid + ($k - 2) * [u 1.4] + [u 0.7]}]
-    set drop [expr {$vssv_x + $bus_width / 2 + [u 1.0] + $k * [u 0.9]}]
-    lassign [dict get $block $net] xa - ty
-    hwire metal3 [expr {$drop - 34}] $xa $ty 80
-    via2 $drop $ty
-    vwire metal2 $drop $y $ty 64
-    via1 $drop $y
-    hwire metal1 $x $drop $y $width
-    if {$width > 64} {
-        via1_area [expr {$x - 40}] [expr {$y - 100}] [expr {$x + 40}] [expr {$y + 100}]
-        via2_area [expr {$x - 40}] [expr {$y - 100}] [expr {$x + 40}] [expr {$y + 100}]
-    } else {
-        via1 $x $y
+proc bias {} {
+    global lines_count row_pitch middle_gap vssv_x vcdl_x vvdl_x bus_width track_x bias_r_l
+    global bias_diode_w bias_diode_l bias_mirror_n_w bias_mirror_n_l bias_mirror_p_w bias_mirror_p_l bias_cap_w bias_cap_l
+
+    set gap_top [expr {-($lines_count - 1) * $row_pitch - $row_pitch / 2}]
+    set gap_bottom [expr {-$lines_count * $row_pitch - $middle_gap + $row_pitch / 2}]
+    set gap_mid [expr {($gap_top + $gap_bottom) / 2}]
+    set bias_x0 [expr {$vssv_x + $bus_width / 2 + [u 5.0]}]
+    set bias_devices [list \
+        [list md n $bias_diode_w $bias_diode_l vbn VSSV vbn] \
+        [list mm n $bias_mirror_n_w $bias_mirror_n_l vbn VSSV vbp] \
+        [list cn n $bias_cap_w $bias_cap_l vbn VSSV VSSV] \
+        [list mp p $bias_mirror_p_w $bias_mirror_p_l vbp vcdl vbp] \
+        [list cp p $bias_cap_w $bias_cap_l vbp vcdl vcdl]]
+    # The copy on vvdl is a load only, placed below the working bias
+    set bias_y0 [expr {$gap_mid - [u 6.0]}]
+    set bias [channel_block bias $bias_x0 $bias_y0 $bias_devices {vcdl vbp vbn VSSV} vcdl]
+    set copy_devices {}
+    foreach d $bias_devices {
+        lappend copy_devices [string map {vcdl vvdl vbp vbpd vbn vbnd} $d]
     }
-    incr k
-}
-foreach block [list $bias $copy] {
-    lassign [dict get $block VSSV] xa - ty
-    hwire metal3 $vssv_x $xa $ty 80
+    set copy [channel_block biasd $bias_x0 [expr {$bias_y0 - [u 24.0]}] $copy_devices {vvdl vbpd vbnd VSSV} vvdl]
+
+    # Place the reference resistors
+    set rb_x [expr {[dict get $bias _right] + [u 3.0]}]
+    reference bias_rb $bias vcdl vbn $rb_x $gap_mid $bias_r_l
+    reference biasd_rb $copy vvdl vbnd [expr {$rb_x + [u 4.0]}] [expr {$gap_mid - [u 26.0]}] $bias_r_l
+
+    # Bias nets cross the column in the gap between stage 6 and stage 7
+    # vcdl feed to the bias: 1 um met1, about 21 um, 21 squares, 2.6 ohm at
+    # the bias's 30 uA, 0.08 mV
+    set k 0
+    foreach {net x width block} [list vbp $track_x(vbp) 64 $bias vbn $track_x(vbn) 64 $bias vcdl $vcdl_x 200 $bias vvdl $vvdl_x 200 $copy] {
+        set y [expr {$gap_mid + ($k - 2) * [u 1.4] + [u 0.7]}]
+        set drop [expr {$vssv_x + $bus_width / 2 + [u 1.0] + $k * [u 0.9]}]
+        lassign [dict get $block $net] xa - ty
+        hwire metal3 [expr {$drop - 34}] $xa $ty 80
+        via2 $drop $ty
+        vwire metal2 $drop $y $ty 64
+        via1 $drop $y
+        hwire metal1 $x $drop $y $width
+        if {$width > 64} {
+            via1_area [expr {$x - 40}] [expr {$y - 100}] [expr {$x + 40}] [expr {$y + 100}]
+            via2_area [expr {$x - 40}] [expr {$y - 100}] [expr {$x + 40}] [expr {$y + 100}]
+        } else {
+            stack12 $x $y
+        }
+        incr k
+    }
+    foreach block [list $bias $copy] {
+        lassign [dict get $block VSSV] xa - ty
+        hwire metal3 $vssv_x $xa $ty 80
+    }
 }
 
-# ---------------------------------------------------------------- filter resistors, precharge, step
+# ---------------------------------------------------------------- filter resistors
 # A wide pfet carries its two terminals on met2 buses over the fingers, one
 # over the upper half of every strip and one over the lower half. Gate pads
 # alternate top and bottom, so both bars are joined on the right.
-proc bigfet {name finger nf left cy upper_odd} {
-    global switch_l
-    set dev [device pfet_01v8 $name [list left $left] $cy [list w $finger l $switch_l nf $nf]]
+proc bigfet {name finger nf l left cy upper_odd} {
+    set dev [device pfet_01v8 $name [list left $left] $cy [list w $finger l $l nf $nf]]
     set cy [dict get $dev cy]
     lassign [dict get $dev ring] rx0 ry0 rx1 ry1
     lassign [strip_y $dev 0] sy0 sy1
@@ -775,8 +899,8 @@ proc bigfet {name finger nf left cy upper_odd} {
         rect via1 [expr {$x0 - 3}] [expr {$y0 + 6}] [expr {$x1 + 3}] [expr {$y1 - 6}]
         incr i
     }
-    # Each bus is about 1.1 um of met2 over 0.48 um a finger, so a 16 finger
-    # section is 7 squares, 0.9 ohm end to end and about 0.3 ohm as the
+    # Each bus is 2.0 to 2.5 um of met2 over 0.58 um a finger, so a 16 finger
+    # section is 4 squares, 0.5 ohm end to end and about 0.2 ohm as the
     # fingers share the current. The two rows are drawn alike.
     rect metal2 $xa [expr {$cy + 40}] $xb $sy1
     rect metal2 $xa $sy0 $xb [expr {$cy - 40}]
@@ -796,31 +920,26 @@ proc bigfet {name finger nf left cy upper_odd} {
     return $dev
 }
 
-# Stack a met2 area up to met4
-proc up_to_m4 {x0 y0 x1 y1} {
-    via2_area $x0 $y0 $x1 $y1
-    via3_area $x0 $y0 $x1 $y1
-}
-
-# One row: a precharge switch, then the fixed section and the four binary
-# sections, each net alternating between the upper and the lower bus.
-# Gate nets go to met3 tracks above the row.
-proc filter_row {tag left cy codes} {
-    global rfilt_base_w rfilt_base_nf rfilt_finger rfilt_section_nf precharge_finger precharge_nf
+# One row: a precharge switch, then the fixed part and the four binary
+# sections, each net alternating between the upper and the lower bus
+proc filter_row {tag left cy} {
+    global rfilt_l rfilt_fixed_finger rfilt_fixed_nf rfilt_section_finger rfilt_section_nf
+    global precharge_finger precharge_nf switch_l
     set gap [u 1.2]
-    set parts [list [list pc $precharge_finger $precharge_nf precharge_n 0] \
-                    [list mb $rfilt_base_w $rfilt_base_nf VSSV 0]]
+    set parts [list [list pc $precharge_finger $precharge_nf $switch_l precharge_n 0] \
+                    [list mb $rfilt_fixed_finger $rfilt_fixed_nf $rfilt_l vg 0]]
     set k 0
-    foreach nf $rfilt_section_nf code $codes {
+    foreach nf $rfilt_section_nf {
         set upper [expr {$k % 2 == 0}]
-        lappend parts [list m${k}a $rfilt_finger $nf VSSV $upper] [list m${k}b $rfilt_finger $nf $code $upper]
+        lappend parts [list m${k}a $rfilt_section_finger $nf $rfilt_l vg $upper] \
+                      [list m${k}b $rfilt_section_finger $nf $rfilt_l g$k $upper]
         incr k
     }
     set x $left
     set devices {}
     foreach part $parts {
-        lassign $part name finger nf gate upper_odd
-        set dev [bigfet ${tag}_$name $finger $nf $x $cy $upper_odd]
+        lassign $part name finger nf l gate upper_odd
+        set dev [bigfet ${tag}_$name $finger $nf $l $x $cy $upper_odd]
         dict set dev gate $gate
         dict set dev name $name
         lappend devices $dev
@@ -833,16 +952,13 @@ proc filter_row {tag left cy codes} {
         set high [expr {max($high, [lindex [dict get $dev bbox] 3])}]
     }
     rect nwell [lindex [dict get [lindex $devices 0] bbox] 0] $low [expr {$x - $gap}] $high
+
+    # Join the buses of neighbours that share a net
+    bridge_buses $devices upper {a a n2 n2 n2 n2 n4 n4 n4 n4}
+    bridge_buses $devices lower {b n1 n1 n1 n3 n3 n3 n3 b b}
     return $devices
 }
 
-proc via4_area {x0 y0 x1 y1} {
-    rect metal4 $x0 $y0 $x1 $y1
-    rect metal5 $x0 $y0 $x1 $y1
-    rect via4 [expr {$x0 + 26}] [expr {$y0 + 26}] [expr {$x1 - 26}] [expr {$y1 - 26}]
-}
-
-# Join the buses of neighbours that share a net
 proc bridge_buses {devices level nets} {
     for {set i 0} {$i < [llength $devices] - 1} {incr i} {
         if {[lindex $nets $i] ne [lindex $nets [expr {$i + 1}]]} continue
@@ -895,82 +1011,171 @@ proc tie_ring {dev level} {
     return [list $vx $y]
 }
 
-set filter_left [expr {$vssv_x + $bus_width / 2 + [u 3.0]}]
-set row_c_cy [expr {$bus_top + [u 10.0]}]
-set row_v_cy [expr {$row_c_cy + [u 17.0]}]
-set chain_upper {a a n2 n2 n2 n2 n4 n4 n4 n4}
-set chain_lower {b n1 n1 n1 n3 n3 n3 n3 b b}
-set row_c [filter_row fc $filter_left $row_c_cy {trim0 trim1 trim2 trim3}]
-set row_v [filter_row fv $filter_left $row_v_cy {vin_vdl vin_vdl vin_vdl VSSV}]
-set row_end [lindex [dict get [lindex $row_v end] bbox] 2]
+# Gate block of one filter resistor. The diode pair and the poly divider set
+# vg, and for each bit an inverter and a driver put the switched half's gate
+# on vg or on the input.
+proc filter_gate_block {prefix x0 y0 supply inputs} {
+    global rfilt_diode_w rfilt_diode_l rfilt_diode_split rfilt_divider_top_l rfilt_divider_bottom_l
+    global rfilt_driver_w rfilt_driver_l
+    set dw [expr {$rfilt_diode_w / $rfilt_diode_split}]
+    set generic {}
+    for {set i 1} {$i <= $rfilt_diode_split} {incr i} {
+        lappend generic [list gn$i n $dw $rfilt_diode_l nd nd ns]
+    }
+    foreach k {0 1 2 3} {
+        lappend generic [list i${k}n n $rfilt_driver_w $rfilt_driver_l c$k VSSV cb$k] \
+                        [list d${k}n n $rfilt_driver_w $rfilt_driver_l cb$k vg g$k]
+    }
+    for {set i 1} {$i <= $rfilt_diode_split} {incr i} {
+        lappend generic [list gp$i p $dw $rfilt_diode_l nd a nd]
+    }
+    foreach k {0 1 2 3} {
+        lappend generic [list i${k}p p $rfilt_driver_w $rfilt_driver_l c$k a cb$k] \
+                        [list d${k}p p $rfilt_driver_w $rfilt_driver_l cb$k a g$k]
+    }
+    lappend generic [list rg1 r 0.35 $rfilt_divider_top_l - ns vg] \
+                    [list rg2 r 0.35 $rfilt_divider_bottom_l - vg VSSV]
 
-# Step bypass in its own well, then the step resistor
-set bypass [bigfet st_bypass $bypass_finger $bypass_nf [expr {$row_end + [u 1.6]}] $row_v_cy 0]
-dict set bypass gate step_on
-set step_x [expr {[lindex [dict get $bypass bbox] 2] + [u 4.0]}]
-set step [device res_high_po_5p73 st_res $step_x $row_v_cy [list l $step_l]]
-
-foreach row [list $row_c $row_v] {
-    bridge_buses $row upper $chain_upper
-    bridge_buses $row lower $chain_lower
+    # Put the supply and the bit inputs in place of a and c0 to c3
+    set names [dict create a $supply]
+    foreach k {0 1 2 3} input $inputs {dict set names c$k $input}
+    set devices {}
+    foreach d $generic {
+        set fields [lrange $d 0 3]
+        foreach net [lrange $d 4 6] {
+            lappend fields [expr {[dict exists $names $net] ? [dict get $names $net] : $net}]
+        }
+        lappend devices $fields
+    }
+    set nets [unique [concat {VSSV ns nd vg g0 g1 g2 g3 cb0 cb1 cb2 cb3} $inputs [list $supply]]]
+    return [channel_block $prefix $x0 $y0 $devices $nets $supply]
 }
-set tracks_c [gate_tracks $row_c [expr {$row_c_cy - [u 4.0]}] {VSSV precharge_n trim0 trim1 trim2 trim3}]
-set tracks_v [gate_tracks [concat $row_v [list $bypass]] [expr {$row_v_cy - [u 4.0]}] {VSSV precharge_n vin_vdl step_on}]
-# Filter inputs enter at the left end of each row's upper bus, 5 um of
-# 1.3 um met2 across the precharge switch to the fixed section, 0.5 ohm
-set tie_c [tie_ring [lindex $row_c 0] upper]
-set tie_v [tie_ring [lindex $row_v 0] upper]
-tie_ring $bypass lower
 
-# Precharge gates of both rows, joined right of the CDL row
-set pc_x [expr {[lindex [dict get [lindex $row_c end] bbox] 2] + [u 2.0]}]
-lassign [dict get $tracks_c precharge_n] - xb yc
-lassign [dict get $tracks_v precharge_n] - xbv yv
-hwire metal3 $xb [expr {$pc_x + 34}] $yc 80
-hwire metal3 $xbv [expr {$pc_x + 34}] $yv 80
-via2 $pc_x $yc
-via2 $pc_x $yv
-vwire metal2 $pc_x $yc $yv 64
+# Join each of a block's tracks to the row track of the same net, through a
+# met2 jog right of both
+proc join_tracks {row_tracks block_tracks nets x0} {
+    set k 0
+    foreach net $nets {
+        set x [expr {$x0 + $k * [u 0.8]}]
+        foreach tracks [list $row_tracks $block_tracks] {
+            lassign [dict get $tracks $net] xa xb y
+            hwire metal3 [expr {min($xa, $x - 40)}] [expr {max($xb, $x + 40)}] $y 80
+            via2 $x $y
+        }
+        vwire metal2 $x [lindex [dict get $block_tracks $net] 2] [lindex [dict get $row_tracks $net] 2] 64
+        incr k
+    }
+}
 
-# VSSV gates: the CDL row's track drops onto the column bus on met4,
-# the VDL row's track joins it on met2 left of the rows
-set gx [expr {$filter_left - [u 1.5]}]
-lassign [dict get $tracks_c VSSV] xa - yc
-lassign [dict get $tracks_v VSSV] xav - yv
-hwire metal3 [expr {$vssv_x - 40}] $xa $yc 80
-via3_area [expr {$vssv_x - 40}] [expr {$yc - 40}] [expr {$vssv_x + 40}] [expr {$yc + 40}]
-via3_area [expr {$vssv_x - 40}] [expr {$bus_top - 80}] [expr {$vssv_x + 40}] $bus_top
-vwire metal4 $vssv_x [expr {$bus_top - 80}] [expr {$yc + 40}] 80
-hwire metal3 [expr {$gx - 34}] $xav $yv 80
-via2 $gx $yc
-via2 $gx $yv
-vwire metal2 $gx $yc $yv 64
+# Both filter resistors, each row above its gate block. The CDL block sits
+# beside the column top and the VDL block between the two rows.
+proc filter_resistors {} {
+    global vssv_x bus_width bus_top filter_left row_c row_v row_c_cy row_v_cy tracks_c tracks_v
+    global block_c block_v row_end rfilt_diode_w rfilt_diode_split
+    set filter_left [expr {$vssv_x + $bus_width / 2 + [u 3.0]}]
+    set block_x0 [expr {$filter_left + [u 1.0]}]
+    set links {vg g0 g1 g2 g3}
 
-# vin_vdl gates of the VDL row take the input bus
-lassign $tie_v tx ty
-lassign [dict get $tracks_v vin_vdl] xa - yt
-set vx [expr {$tx - [u 0.6]}]
-rect metal2 $vx [expr {$ty - 32}] $tx [expr {$ty + 32}]
-vwire metal2 $vx $yt [expr {$ty + 32}] 64
-via2 $vx $yt
-hwire metal3 $vx $xa $yt 80
+    # Place the CDL gate block, then its row above it
+    set block_c [filter_gate_block fcg $block_x0 [expr {$bus_top - [u 25.5]}] vin_cdl {trim0 trim1 trim2 trim3}]
+    set row_c_cy [expr {max($bus_top + [u 10.0], [dict get $block_c _top] + [u 9.5])}]
+    set row_c [filter_row fc $filter_left $row_c_cy]
+    set tracks_c [gate_tracks $row_c [expr {$row_c_cy - [u 4.0]}] [concat precharge_n $links]]
+    set row_top [lindex [dict get [lindex $row_c 0] bbox] 3]
 
-# ---------------------------------------------------------------- sinks
-set sink_x [expr {[lindex [dict get $step bbox] 2] + [u 4.0]}]
-set sink_top [expr {$row_c_cy + [u 2.0]}]
-set sink_c [device res_high_po_0p35 sink_cdl $sink_x [expr {$sink_top - [u [expr {$sink_cdl_l / 2.0 + 3.0}]]}] [list l $sink_cdl_l]]
-set sink_v_x [expr {$sink_x + [u 4.0]}]
-set sink_v [device res_high_po_0p35 sink_vdl $sink_v_x [expr {$sink_top - [u [expr {$sink_vdl_l / 2.0 + 3.0}]]}] [list l $sink_vdl_l]]
+    # Place the VDL gate block clear of the CDL row's met4 strap, then its row
+    set diode_half [expr {$rfilt_diode_w / $rfilt_diode_split / 2.0}]
+    set block_v [filter_gate_block fvg $block_x0 [expr {$row_top + [u [expr {5.5 + $diode_half}]]}] vin_vdl {vin_vdl vin_vdl vin_vdl VSSV}]
+    if {[dict get $block_v _bottom] < $row_top + [u 2.5]} {error "VDL gate block overlaps the CDL row"}
+    set row_v_cy [expr {[dict get $block_v _top] + [u 10.3]}]
+    set row_v [filter_row fv $filter_left $row_v_cy]
+    set tracks_v [gate_tracks $row_v [expr {$row_v_cy - [u 4.0]}] [concat precharge_n $links]]
+    set row_end [lindex [dict get [lindex $row_v end] bbox] 2]
+}
 
-# Sink feet onto VSSV, met3 back to the column bus
-foreach dev [list $sink_c $sink_v] {
-    lassign [dict get $dev bottom] x0 y0 x1 y1
-    set x [expr {($x0 + $x1) / 2}]
-    set y [expr {$y0 + 40}]
-    via1 $x $y
-    via2 $x $y
-    # Sink return: 2 um met3, 80 um, 40 squares, 1.9 ohm at the sink's 35 uA
-    hwire metal3 $vssv_x [expr {$x + 34}] $y 400
+# Precharge, gate and supply links of both resistors
+proc filter_links {} {
+    global row_c row_v tracks_c tracks_v block_c block_v row_end filter_left vssv_x tie_c tie_v jog_x0
+    set links {vg g0 g1 g2 g3}
+
+    # Join the gate tracks right of the rows and blocks
+    set right [expr {max($row_end, [dict get $block_c _right], [dict get $block_v _right])}]
+    set jog_x0 [expr {$right + [u 2.8]}]
+    join_tracks $tracks_c $block_c $links $jog_x0
+    join_tracks $tracks_v $block_v $links $jog_x0
+
+    # Join the precharge gates of both rows
+    set pc_x [expr {$jog_x0 - [u 0.8]}]
+    lassign [dict get $tracks_c precharge_n] - xb yc
+    lassign [dict get $tracks_v precharge_n] - xbv yv
+    hwire metal3 $xb [expr {$pc_x + 34}] $yc 80
+    hwire metal3 $xbv [expr {$pc_x + 34}] $yv 80
+    via2 $pc_x $yc
+    via2 $pc_x $yv
+    vwire metal2 $pc_x $yc $yv 64
+
+    # Tie each row's input bus to its ring and feed its gate block from it
+    # Filter input: 14 um of 2.0 to 2.5 um met2 from the pin across the
+    # precharge switch to the fixed part, 6 squares, 0.75 ohm, 0.13 mV at 170 uA
+    set tie_c [tie_ring [lindex $row_c 0] upper]
+    set tie_v [tie_ring [lindex $row_v 0] upper]
+    foreach tie [list $tie_c $tie_v] block [list $block_c $block_v] net {vin_cdl vin_vdl} {
+        lassign $tie tx ty
+        lassign [dict get $block $net] xa - yt
+        set vx [expr {$tx - [u 0.6]}]
+        rect metal2 $vx [expr {$ty - 32}] $tx [expr {$ty + 32}]
+        vwire metal2 $vx $yt [expr {$ty + 32}] 64
+        via2 $vx $yt
+        hwire metal3 [expr {$vx - 34}] $xa $yt 80
+    }
+
+    # Run the CDL block's VSSV track onto the column bus, and drop the VDL
+    # block's onto it on met2 left of the rows
+    set gx [expr {$filter_left - [u 1.5]}]
+    lassign [dict get $block_c VSSV] xa - yc
+    lassign [dict get $block_v VSSV] xav - yv
+    hwire metal3 [expr {$vssv_x - 40}] $xa $yc 80
+    hwire metal3 [expr {$gx - 34}] $xav $yv 80
+    via2 $gx $yc
+    via2 $gx $yv
+    vwire metal2 $gx $yc $yv 64
+}
+
+# ---------------------------------------------------------------- step and sinks
+# Step bypass in its own well right of the VDL row, then the step resistor
+proc step {} {
+    global row_end row_v_cy bypass_finger bypass_nf switch_l step_l bypass step_res tracks_v row_v
+    set bypass [bigfet st_bypass $bypass_finger $bypass_nf $switch_l [expr {$row_end + [u 1.6]}] $row_v_cy 0]
+    dict set bypass gate step_on
+    set step_x [expr {[lindex [dict get $bypass bbox] 2] + [u 4.0]}]
+    set step_res [device res_high_po_5p73 st_res $step_x $row_v_cy [list l $step_l]]
+
+    # Bypass gate onto its own track under the VDL row
+    set step_track [gate_tracks [list $bypass] [expr {$row_v_cy - [u 4.0] - 6 * [u 0.8]}] step_on]
+    dict set tracks_v step_on [dict get $step_track step_on]
+    tie_ring $bypass lower
+}
+
+# Matched DC sinks right of the step and the gate jogs, hanging from the
+# CDL row's level
+proc sinks {} {
+    global step_res row_c_cy sink_cdl_l sink_vdl_l vssv_x sink_c sink_v jog_x0
+    set sink_x [expr {max([lindex [dict get $step_res bbox] 2], $jog_x0 + [u 4.0]) + [u 4.0]}]
+    set sink_top [expr {$row_c_cy + [u 2.0]}]
+    set sink_c [device res_high_po_0p35 sink_cdl $sink_x [expr {$sink_top - [u [expr {$sink_cdl_l / 2.0 + 3.0}]]}] [list l $sink_cdl_l]]
+    set sink_v [device res_high_po_0p35 sink_vdl [expr {$sink_x + [u 4.0]}] [expr {$sink_top - [u [expr {$sink_vdl_l / 2.0 + 3.0}]]}] [list l $sink_vdl_l]]
+
+    # Sink feet onto VSSV, met3 back to the column bus
+    foreach dev [list $sink_c $sink_v] {
+        lassign [dict get $dev bottom] x0 y0 x1 y1
+        set x [expr {($x0 + $x1) / 2}]
+        set y [expr {$y0 + 40}]
+        via1 $x $y
+        via2 $x $y
+        # Sink return: 2 um met3, 136 um, 68 squares, 3.2 ohm under both
+        # sinks' 37 uA, which moves each sink's current by 0.01%
+        hwire metal3 $vssv_x [expr {$x + 34}] $y 400
+    }
 }
 
 # ---------------------------------------------------------------- current paths
@@ -996,34 +1201,6 @@ proc head_to {dev end layer} {
     return [list $x0 $y0 $x1 $y1]
 }
 
-# vcdl, met4 over the CDL row
-# vcdl strap: 4 um met4, 70 um from the last section to the column bus,
-# 18 squares at 0.047 ohm/sq, 0.8 ohm
-lassign [bus_to_m4 [lindex $row_c 0] lower] - y0 - y1
-bus_to_m4 [lindex $row_c end-1] lower
-bus_to_m4 [lindex $row_c end] lower
-lassign [head_to $sink_c top metal4] hx0 hy0 hx1 hy1
-set y1 [expr {$y0 + [u 4.0]}]
-rect metal4 [expr {$vcdl_x - $bus_width / 2}] $y0 $hx1 $y1
-rect metal4 $hx0 $hy0 $hx1 $y1
-rect metal4 [expr {$vcdl_x - $bus_width / 2}] [expr {$bus_top - [u 2.0]}] [expr {$vcdl_x + $bus_width / 2}] $y1
-via3_area [expr {$vcdl_x - $bus_width / 2}] [expr {$bus_top - [u 2.0]}] [expr {$vcdl_x + $bus_width / 2}] $bus_top
-
-# vmid, met4 over the VDL row, narrowed to the lower bus over the bypass
-# vmid strap: 4 um met4 over the row, then 1.1 um for the 10 um across the
-# bypass to the step, 9 squares, 0.4 ohm from the last section to the step
-lassign [bus_to_m4 [lindex $row_v 0] lower] - y0 - y1
-bus_to_m4 [lindex $row_v end-1] lower
-bus_to_m4 [lindex $row_v end] lower
-bus_to_m4 $bypass lower
-lassign [head_to $step bottom metal4] hx0 hy0 hx1 hy1
-rect metal4 [lindex [dict get [lindex $row_v 0] lower] 0] $y0 $hx1 $y1
-rect metal4 [lindex [dict get [lindex $row_v 0] lower] 0] $y0 [expr {[lindex [dict get $bypass bbox] 0] - [u 0.5]}] [expr {$y0 + [u 4.0]}]
-rect metal4 $hx0 [expr {min($hy0, $y0)}] $hx1 [expr {max($hy1, $y1)}]
-
-# vvdl, met5 from the bypass and the step down to the column bus
-# vvdl strap: 3.2 um met5, 75 um across and 25 um down to the column bus,
-# 31 squares at 0.029 ohm/sq, 0.9 ohm
 proc up_to_m5 {x0 y0 x1 y1} {
     set w [expr {max($x1 - $x0, 320)}]
     set h [expr {max($y1 - $y0, 320)}]
@@ -1032,58 +1209,118 @@ proc up_to_m5 {x0 y0 x1 y1} {
     via4_area [expr {$cx - $w / 2}] [expr {$cy - $h / 2}] [expr {$cx + $w / 2}] [expr {$cy + $h / 2}]
     return [list [expr {$cx - $w / 2}] [expr {$cy - $h / 2}] [expr {$cx + $w / 2}] [expr {$cy + $h / 2}]]
 }
-lassign [bus_to_m4 $bypass upper] bx0 by0 bx1 by1
-lassign [up_to_m5 $bx0 $by0 $bx1 $by1] - m5y0 - m5y1
-set m5y [expr {$m5y1 + [u 3.0]}]
-lassign [head_to $step top metal5] sx0 sy0 sx1 sy1
-lassign [up_to_m5 $sx0 $sy0 $sx1 $sy1] sx0 sy0 sx1 sy1
-lassign [head_to $sink_v top metal5] vx0 vy0 vx1 vy1
-lassign [up_to_m5 $vx0 $vy0 $vx1 $vy1] vx0 vy0 vx1 vy1
-set strap_y0 $m5y
-set strap_y1 [expr {$m5y + 640}]
-rect metal5 [expr {$vvdl_x - $bus_width / 2}] $strap_y0 $vx1 $strap_y1
-rect metal5 [expr {($bx0 + $bx1) / 2 - 160}] $m5y0 [expr {($bx0 + $bx1) / 2 + 160}] $strap_y1
-rect metal5 $sx0 $sy0 $sx1 $strap_y1
-rect metal5 $vx0 $vy0 $vx1 $strap_y1
-rect metal5 [expr {$vvdl_x - $bus_width / 2}] [expr {$bus_top - [u 2.0]}] [expr {$vvdl_x + $bus_width / 2}] $strap_y1
-via3_area [expr {$vvdl_x - $bus_width / 2}] [expr {$bus_top - [u 2.0]}] [expr {$vvdl_x + $bus_width / 2}] $bus_top
-via4_area [expr {$vvdl_x - $bus_width / 2}] [expr {$bus_top - [u 2.0]}] [expr {$vvdl_x + $bus_width / 2}] $bus_top
 
-# Clock into the first stage of both lines
-hwire metal2 [expr {$hop_x(cdl) - 32}] [expr {$hop_x(vdl) + 32}] [expr {$column_top - 32}] 64
+proc current_paths {} {
+    global row_c row_v bypass step_res sink_c sink_v vcdl_x vvdl_x bus_width bus_top
 
+    # vcdl strap: 4 um met4, 86 um from the last sections to the column, then
+    # 21 um of 2.4 um down to the bus, 30 squares at 0.047 ohm/sq, 1.4 ohm,
+    # 0.2 mV at the lines' and bias's 130 uA
+    lassign [bus_to_m4 [lindex $row_c 0] lower] - y0 - y1
+    bus_to_m4 [lindex $row_c end-1] lower
+    bus_to_m4 [lindex $row_c end] lower
+    lassign [head_to $sink_c top metal4] hx0 hy0 hx1 hy1
+    set y1 [expr {$y0 + [u 4.0]}]
+    rect metal4 [expr {$vcdl_x - $bus_width / 2}] $y0 $hx1 $y1
+    rect metal4 $hx0 $hy0 $hx1 $y1
+    rect metal4 [expr {$vcdl_x - $bus_width / 2}] [expr {$bus_top - [u 2.0]}] [expr {$vcdl_x + $bus_width / 2}] $y1
+    via3_area [expr {$vcdl_x - $bus_width / 2}] [expr {$bus_top - [u 2.0]}] [expr {$vcdl_x + $bus_width / 2}] $bus_top
+
+    # vmid strap: 4 um met4 over the VDL row, then 2 um for the 15 um across
+    # the bypass to the step, 8 squares, 0.4 ohm, 0.07 mV at 165 uA
+    lassign [bus_to_m4 [lindex $row_v 0] lower] - y0 - y1
+    bus_to_m4 [lindex $row_v end-1] lower
+    bus_to_m4 [lindex $row_v end] lower
+    bus_to_m4 $bypass lower
+    lassign [head_to $step_res bottom metal4] hx0 hy0 hx1 hy1
+    rect metal4 [lindex [dict get [lindex $row_v 0] lower] 0] $y0 $hx1 $y1
+    rect metal4 [lindex [dict get [lindex $row_v 0] lower] 0] $y0 [expr {[lindex [dict get $bypass bbox] 0] - [u 0.5]}] [expr {$y0 + [u 4.0]}]
+    rect metal4 $hx0 [expr {min($hy0, $y0)}] $hx1 [expr {max($hy1, $y1)}]
+
+    # vvdl strap: 3.2 um met5, 109 um from the step to the column, then 88 um
+    # of 5 um down to the bus, 52 squares at 0.029 ohm/sq, 1.5 ohm, 0.2 mV at
+    # the line's and bias copy's 130 uA
+    lassign [bus_to_m4 $bypass upper] bx0 by0 bx1 by1
+    lassign [up_to_m5 $bx0 $by0 $bx1 $by1] - m5y0 - m5y1
+    set m5y [expr {$m5y1 + [u 3.0]}]
+    lassign [head_to $step_res top metal5] sx0 sy0 sx1 sy1
+    lassign [up_to_m5 $sx0 $sy0 $sx1 $sy1] sx0 sy0 sx1 sy1
+    lassign [head_to $sink_v top metal5] vx0 vy0 vx1 vy1
+    lassign [up_to_m5 $vx0 $vy0 $vx1 $vy1] vx0 vy0 vx1 vy1
+    set strap_y0 $m5y
+    set strap_y1 [expr {$m5y + 640}]
+    set riser_x0 [expr {$vvdl_x - $bus_width / 2 - [u 2.6]}]
+    rect metal5 $riser_x0 $strap_y0 $vx1 $strap_y1
+    rect metal5 [expr {($bx0 + $bx1) / 2 - 160}] $m5y0 [expr {($bx0 + $bx1) / 2 + 160}] $strap_y1
+    rect metal5 $sx0 $sy0 $sx1 $strap_y1
+    rect metal5 $vx0 $vy0 $vx1 $strap_y1
+    rect metal5 $riser_x0 [expr {$bus_top - [u 2.0]}] [expr {$vvdl_x + $bus_width / 2}] $strap_y1
+    via3_area [expr {$vvdl_x - $bus_width / 2}] [expr {$bus_top - [u 2.0]}] [expr {$vvdl_x + $bus_width / 2}] $bus_top
+    via4_area [expr {$vvdl_x - $bus_width / 2}] [expr {$bus_top - [u 2.0]}] [expr {$vvdl_x + $bus_width / 2}] $bus_top
+}
 
 # ---------------------------------------------------------------- ports
-proc pin {name layer x0 y0 x1 y1} {
-    box values $x0 $y0 $x1 $y1
-    label $name c $layer
-}
-lassign $tie_c x y
-pin vin_cdl metal2 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
-lassign $tie_v x y
-pin vin_vdl metal2 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
-lassign [dict get $fall VDDV] xa - y
-pin VDDV metal3 $xa [expr {$y - 40}] [expr {$xa + 80}] [expr {$y + 40}]
-pin VSSV metal3 [expr {$vssv_x - 40}] [expr {$bus_top - 80}] [expr {$vssv_x + 40}] $bus_top
-pin vcdl metal4 [expr {$vcdl_x - 40}] [expr {$bus_top - 80}] [expr {$vcdl_x + 40}] $bus_top
-pin vvdl metal5 [expr {$vvdl_x - 40}] [expr {$bus_top - 80}] [expr {$vvdl_x + 40}] $bus_top
-lassign [dict get $bypass lower] x0 y0 x1 y1
-pin vmid metal4 $x0 $y0 [expr {$x0 + 80}] $y1
-pin clk metal2 [expr {$hop_x(cdl) - 32}] [expr {$column_top - 64}] [expr {$hop_x(cdl) + 32}] $column_top
-foreach net {trim0 trim1 trim2 trim3} {
-    lassign [dict get $tracks_c $net] xa - y
-    pin $net metal3 $xa [expr {$y - 40}] [expr {$xa + 80}] [expr {$y + 40}]
-}
-foreach {net tracks} [list step_on $tracks_v precharge_n $tracks_v decision $or_gate] {
-    lassign [dict get $tracks $net] xa - y
-    pin $net metal3 $xa [expr {$y - 40}] [expr {$xa + 80}] [expr {$y + 40}]
+proc ports {} {
+    global tie_c tie_v fall or_gate rise block_c tracks_v vssv_x vcdl_x vvdl_x bus_top bypass hop_x column_top
+    lassign $tie_c x y
+    pin vin_cdl metal2 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
+    lassign $tie_v x y
+    pin vin_vdl metal2 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
+    lassign [dict get $fall VDDV] xa - y
+    pin VDDV metal3 $xa [expr {$y - 40}] [expr {$xa + 80}] [expr {$y + 40}]
+    pin VSSV metal3 [expr {$vssv_x - 40}] [expr {$bus_top - 80}] [expr {$vssv_x + 40}] $bus_top
+    pin vcdl metal4 [expr {$vcdl_x - 40}] [expr {$bus_top - 80}] [expr {$vcdl_x + 40}] $bus_top
+    pin vvdl metal5 [expr {$vvdl_x - 40}] [expr {$bus_top - 80}] [expr {$vvdl_x + 40}] $bus_top
+    lassign [dict get $bypass lower] x0 y0 x1 y1
+    pin vmid metal4 $x0 $y0 [expr {$x0 + 80}] $y1
+    pin clk metal2 [expr {$hop_x(cdl) - 32}] [expr {$column_top - 64}] [expr {$hop_x(cdl) + 32}] $column_top
+    foreach {net tracks} [list trim0 $block_c trim1 $block_c trim2 $block_c trim3 $block_c \
+                               step_on $tracks_v precharge_n $tracks_v decision $or_gate] {
+        lassign [dict get $tracks $net] xa - y
+        pin $net metal3 $xa [expr {$y - 40}] [expr {$xa + 80}] [expr {$y + 40}]
+    }
+
+    # Label the sampler latch outputs for probing
+    foreach {net half} [list q_rise $rise q_fall $fall] {
+        lassign [dict get $half $net] xa - y
+        pin xa/$net metal3 $xa [expr {$y - 40}] [expr {$xa + 80}] [expr {$y + 40}]
+    }
 }
 
-# Sampler latch outputs, labelled for probing
-foreach {net half} [list q_rise $rise q_fall $fall] {
-    lassign [dict get $half $net] xa - y
-    pin xa/$net metal3 $xa [expr {$y - 40}] [expr {$xa + 80}] [expr {$y + 40}]
+# ---------------------------------------------------------------- core
+# Place and wire the lines
+# Keep the two lines' hop tracks 1.6 um apart, because at 0.6 um each stage
+# output coupled 1.3 fF onto the other line
+set rows {}
+set hop_pitch [u 1.6]
+set slot_gap_pn [expr {$hop_pitch + [u 1.2]}]
+set middle_gap [u 5.0]
+line_stage_rows
+set bus_width [u 2.4]
+set vcdl_x [expr {-[u 2.0]}]
+set vvdl_x [expr {$vcdl_x - $bus_width - [u 0.6]}]
+set vssv_x [expr {$slot_end + [u 1.2] + $bus_width / 2}]
+set p_right [lindex [dict get [dict get $rows 0] p bbox] 2]
+set hop_x(cdl) [expr {$p_right + [u 0.45]}]
+set hop_x(vdl) [expr {$hop_x(cdl) + $hop_pitch}]
+set column_top [expr {[lindex [dict get [dict get $rows 0] ps bbox] 3] + [u 1.5]}]
+foreach row_index [lsort -integer [dict keys $rows]] {
+    wire_line_row $row_index
 }
+bias_tracks
+output_stage
+signal_hops
+line_buses
+
+# Place the blocks around the column
+arbiter
+bias
+filter_resistors
+step
+filter_links
+sinks
+current_paths
+ports
 
 # ---------------------------------------------------------------- write
 select top cell

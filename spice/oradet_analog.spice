@@ -10,7 +10,7 @@ Rwarb sns vsup 0.5
 Rwgnd VSSV gnd 0.2
 
 Xcore vin_cdl vin_vdl vsup gnd vcdl vvdl vmid clkc trim0 trim1 trim2 trim3 step_on precharge_n dec oradet_core
-Xcap vcdl vvdl vmid vin_vdl gnd oradet_cfilt
+Xcap vcdl vvdl vmid vin_vdl trim0 trim1 trim2 trim3 precharge_n gnd oradet_cfilt
 
 * estimated wire loads between blocks
 Rwclk clk clkc 20

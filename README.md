@@ -22,9 +22,9 @@ The plot is from the resonance bench at tt on the schematic (`make sim`).
                        |                                                 ^  hold latch per segment,
  VDDV -----------------+---- 430 pF, 200 ohm load                        |  fast off, slow gate ramp on
    |                                                                     |
-   +- vin_vdl - R_VDL (code 7) || 15 pF -- R_step (bypassed in search) --+- 1 pF -> VDL --+
+   +- vin_vdl - R_VDL (code 7) || 22 pF -- R_step (bypassed in search) --+- 1.4 pF -> VDL +
    |                                                                                      +-> arbiter -> decision --> driver
-   +- vin_cdl - R_CDL (4-bit trim) --------------------------------------+- 16 pF -> CDL -+   2 StrongARM, 2 latches, OR
+   +- vin_cdl - R_CDL (4-bit trim) --------------------------------------+- 22 pF -> CDL -+   2 StrongARM, 2 latches, OR
                                                                                            |
  clk 620 MHz ------------------- launches both lines; clocks oradet_ctrl ----------------> oradet_ctrl (SystemVerilog)
  VSSV -----------------+                                                  trim, step_on, arm, release[6:0], done
@@ -99,10 +99,25 @@ code 6 at 10 ps and to code 7 at 5 ps. `make temperature-drift` (schematic, tt p
 and read 21.43 mV at -40 C; the record file was not written by that run.
 
 The drawn core (`signoff run signoff/oradet_core.toml`) has no DRC error in
-KLayout or Magic and matches its schematic in netgen. On the extracted core
-the pre-trim offsets read 4.6 and 13.1 mV at tt and -12.5 and -20.1 mV at
-ff_hot (rising and falling), and at ss_cold the extracted lines stall, which
-is pending.
+KLayout or Magic, matches its schematic in netgen, and the planted missing via
+is caught. Its pre-trim offsets from the offset bench are below (rising and
+falling, in mV), the extracted ones from that sign-off run and the schematic
+ones from `signoff sim signoff/oradet_core.toml offset --schematic` at each
+corner. The output trims in `layout/oradet_core.tcl` are set so that
+the extracted thresholds match the schematic at tt, and they hold at that
+corner only.
+
+| corner | extracted | schematic |
+|---|---|---|
+| tt | 7.03 / 7.68 | 7.06 / 7.68 |
+| ff_hot | -1.66 / -4.13 | 3.56 / 2.99 |
+| ss_cold | no value | 12.32 / 11.51 |
+
+At ss_cold the extracted lines keep toggling, but the rising StrongARM's
+output rises to only about 0.9 V in the clock's low phase and the split's
+pass-gate output to 0.4 to 1.0 V, against 14 to 15 fF and 7 fF of wire. The rising latch is then already set at
+the ramp's -60 mV start and the falling latch never sets, so the bench gives
+no value, which is pending.
 
 ## Blocks
 
@@ -110,9 +125,9 @@ is pending.
 |---|---|---|
 | `oradet_line` | `spice/oradet_line.spice` | 12 current-starved inverters and two output buffers |
 | `oradet_bias` | `spice/oradet_bias.spice` | poly reference into an nfet diode, mirrored into a pfet diode on the CDL supply |
-| `oradet_rfilt` | `spice/oradet_rfilt.spice` | linear-mode pfet resistor, about 770 to 1400 ohm in 16 equal steps at tt |
-| `oradet_rstep` | `spice/oradet_rstep.spice` | 203 ohm res_high_po step with a pfet bypass |
-| `oradet_cfilt` | `spice/oradet_cfilt.spice` | cap_mim_m3_1: C_CDL 16 pF, C_VDL 1 pF, 15.4 pF across R_VDL |
+| `oradet_rfilt` | `spice/oradet_rfilt.spice` | linear-mode pfet resistor with its gates on a diode-referenced divider, about 490 to 940 ohm in 16 equal steps at tt |
+| `oradet_rstep` | `spice/oradet_rstep.spice` | 145 ohm res_high_po step with a pfet bypass |
+| `oradet_cfilt` | `spice/oradet_cfilt.spice` | cap_mim_m3_1: C_CDL 15.1 pF and four binary sections switched out with the trim (22 pF at mid code), C_VDL 1.4 pF, 21.5 pF across R_VDL |
 | `oradet_arbiter` | `spice/oradet_arbiter.spice` | two StrongARM samplers, NAND latches, OR |
 | `oradet_driver` | `spice/oradet_driver.spice` | hold latches, tapered gate drivers, and half-size dummy segments that cancel the arrays' gate charge |
 | `oradet_header`, `oradet_footer` | `spice/oradet_header.spice`, `spice/oradet_footer.spice` | 8 segments of 1.6 ohm each |

@@ -596,3 +596,58 @@ This attempt is not merged. The line must be sized together with a filter
 that keeps the filtered supply above about 1.35 V at ss_cold at the higher
 current, with R_step retargeted to it, and the polarity split and the
 longer delay must be brought back within their budgets.
+
+## Resized line and third filter, merged
+
+The second resized line and the third filter attempt were merged together,
+with the default solver in every bench that has a line. Before the merge
+their whole-circuit benches were run on the schematic (signoff sim, one run
+a bench and corner). Calibration landed on code 8 at tt and ff_hot in 169.3
+cycles, with 0.40 and 0.50 mA of sensor current, and the trip bench on code
+8 at every corner, which closes review case E2. The latency at ss_cold read
+2.22 ns at phase 0 and 2.16 ns at phase 4, and the resonance at ss_cold
+53.1% with no pulse after the burst. Sleep and wake met every row, but the
+dip of the real rail at wake reads 18.7, 16.2 and 18.8 mV at tt, ss_cold and
+ff_hot against 20 mV, because wake now charges about 53 pF of filter
+capacitance. The band bench at ff_hot still misses, with 33.0 and 30.65 mV
+at the worst phases, 3/8 and 7/8 of the clock period.
+
+The sleep and wake bench ran past its 30-minute time-out at every corner.
+Its first 200 ns at tt took the same 50.5k to 52.0k iterations on the
+earlier and the merged circuit, and the default solver cost about 15% over
+KLU, so the time-out was too short for the 1225 ns run with other runs
+beside it. The whole-circuit time-outs now allow about 1.7 s of one core
+per simulated nanosecond.
+
+## Core drawn for the merged circuit
+
+The drawn core was updated to the merged filter resistor (250/0.25 gate
+diodes drawn as 20 devices of 12.5 um, a 48.6 um fixed pfet, sections of 88,
+44, 22 and 11 um) and the 72 um precharge switches. The wider gate block
+first put the sinks over it and the VDL gate block over the CDL row, both
+found by DRC, and both blocks are now placed from the devices' own sizes.
+The core has no DRC error in KLayout or Magic, matches its schematic in
+netgen (271 devices) and carries 2546 fF of wiring. With the output trims
+re-derived (25 um on vdl), the extracted offsets read 7.03 and 7.68 mV at tt
+against 7.06 and 7.68 mV on the schematic, and -1.66 and -4.13 mV at ff_hot
+against 3.56 and 2.99 mV.
+
+At ss_cold the extracted lines now keep toggling, but the rising sampler's
+output `onr` swings only to about 0.9 V and the split's pass-gate output to
+0.4 to 1.0 V, against 14 to 15 fF and about 7 fF of wire, so the rising
+latch is set from the start and the offset bench gives no value. Routing
+the samplers' inputs for equal loads by construction, with or without a
+supply track between clock and data, moved the tt offsets 10 to 28 mV
+further from the schematic, because the wire inside the split and the
+StrongARM sets the shift. Stronger precharge and pass-gate devices, or a
+more compact split and StrongARM, are the fix still to be tried.
+
+## Step limit of the core-alone benches
+
+The trip bench at 5 ps at ff_hot ran past its 20-minute time-out on the
+merged line with other runs beside it. At 10 ps the trip bench held code 8
+at every corner and moved Vsw by 0.034, 0.011 and 0.027 mV at tt, ss_cold
+and ff_hot against 5 ps, and the offset bench moved each offset by at most
+0.029 mV (signoff sim of the merged circuit at each limit, the ff_hot run at
+5 ps finished outside signoff without a time-out). Both benches now run at
+10 ps, which takes about 0.56 of the time at 5 ps.

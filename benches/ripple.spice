@@ -22,11 +22,12 @@ Vslp slp_src 0 0
 
 X1 vrip VDD VDDV VSSV clk_src rst_src den_src sen_src slp_src decision damp done oradet_system
 
-* Use the default solver. KLU refactors in the pivot order of an earlier
-* factorisation, and on the resized line that order took up to ten times
-* the Newton iterations. Device bypass stays off, because it moved the 40 mA
-* step's recovery at ss_cold from 516 to 585 ns and the latency at phase 4
-* from 2.68 to 3.04 ns.
+* KLU takes about 15% less time than the default solver here, with the same
+* iterations. The core-alone benches keep the default solver, because there
+* KLU's stale pivot order took up to ten times the iterations. Device bypass
+* stays off, because it moved the 40 mA step's recovery at ss_cold from 516
+* to 585 ns and the latency at phase 4 from 2.68 to 3.04 ns.
+.option klu
 
 .control
 set num_threads=1

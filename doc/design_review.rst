@@ -401,5 +401,7 @@ These cases were seen in runs of the design while the corners were worked.
      - serious
      - KLU refactors in an old pivot order, which lost accuracy at the
        rising sampler's outputs. The default solver gives the same figures
-       and every band run finished. Every bench with a line uses it.
+       and every band run finished. The core-alone benches use it; the
+       whole-circuit benches, where KLU took the same iterations at tt, keep
+       KLU for its speed.
      - band bench at every corner, parts 0 and 1.

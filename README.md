@@ -43,66 +43,63 @@ and falling-edge samplers.
 
 Figures are from `signoff run signoff/oradet.toml` on the schematic
 (transistors with estimated wire loads), run by `.ci/run` in a clean clone on
-2026-12-24 at commit febd8c5, unless a row names another run. The driver rows
-are from the clean-clone run at commit 1754c47, because at febd8c5 device bypass
-moved the driver bench's charge figures, and the driver bench now runs without
-it as it did then. The binding limits
-are the specification's; the other rows are the project's own. Rows that miss
-are listed in `signoff/pending` with their reasons. The drawn core is checked
-in its own configuration (below) but is not yet what these benches simulate,
-so the vsw and latency rows, which name the extracted sensor, are judged on
-the schematic.
+2026-12-24 at commit aee4e89, the merge of the resized line and the third
+filter attempt. That run had not finished every bench when these figures
+were taken. A cell marked (a) comes from `signoff sim` runs of the same
+circuit before the merge (branch point bd63903), (b) from ngspice on the
+sleep and wake decks that those runs generated, run outside signoff past the
+bench's former time-out, and (c) from the filter and line attempts in their
+own work trees on the schematic, as recorded in `doc/failures.md`. The
+binding limits are the specification's; the other rows are the project's
+own. Rows that miss are listed in `signoff/pending` with their reasons. The
+drawn core is checked in its own configuration (below) but is not yet what
+these benches simulate, so the vsw and latency rows, which name the
+extracted sensor, are judged on the schematic.
 
 | row | figure | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| damping, main_function_typical | resonance.reduction_pct (%) | at least 20 | 63.0 | 60.7 | 56.7 | met |
-| (reference) | resonance.pp_adaptive_mv / pp_forced_mv | | 93.1 / 252.2 | 89.6 / 228.4 | 112.4 / 259.7 | |
+| damping, main_function_typical | resonance.reduction_pct (%) | at least 20 | 62.8 | 53.1 | 62.9 | met |
+| (reference) | resonance.pp_adaptive_mv / pp_forced_mv | | 93.0 / 249.7 | 106.1 / 226.2 | 95.8 / 258.3 | |
 | loop_stability | resonance.pulses_after_stop | at most 0 | 0 | 0 | 0 | met |
-| vsw | trip.vsw_error_mv | -8 to 8 | -0.33 | -2.86 | 1.09 | met on the schematic |
-| (per polarity) | trip.vsw_rise_mv / vsw_fall_mv | | 19.7 / 30.0 | 17.1 / 22.6 | 21.1 / 33.1 | |
-| offset_pre | trip.offset_pre_mv | reported | 4.6 | 8.4 | -2.2 | |
-| code_centred_trip | trip.trim_code | 6 to 9 | 8 | 8 | 7 | met |
-| code_centred_system | calibration.trim_code | 6 to 9 | 8 | 8 | 6 | met |
-| latency, latency_phases | latency.latency_ns, eight phases | at most 4 (ss_cold) | | 2.13 to 3.04 | | met on the schematic |
+| vsw | trip.vsw_error_mv | -8 to 8 | 2.21 | 0.99 | -0.33 | met on the schematic |
+| (per polarity) | trip.vsw_rise_mv / vsw_fall_mv | | 22.9 / 22.2 | 21.8 / 21.0 | 19.7 / 21.8 | |
+| offset_pre | trip.offset_pre_mv | reported | 6.9 | 11.6 | 2.8 | |
+| code_centred_trip | trip.trim_code | 6 to 9 | 8 | 8 | 8 | met |
+| code_centred_system | calibration.trim_code | 6 to 9 | 8 | 8 | 8 | met |
+| latency, latency_phases | latency.latency_ns, phases 0 to 3 | at most 4 (ss_cold) | | 2.22, 2.69, 2.48, 2.29 | | met on the schematic |
+| latency_phases | latency.latency_ns, phase 4 (a) | at most 4 (ss_cold) | | 2.16 | | met on the schematic |
 | ripple | ripple.damp_pulses | at most 0 | 0 | 0 | 0 | met |
 | calibration | calibration.cal_cycles | at most 176 | 169.3 | 169.3 | 169.3 | met |
-| sensor_current | calibration.sensor_ma (mA) | at most 1.0 (tt) | 0.28 | 0.22 | 0.35 | met |
+| sensor_current | calibration.sensor_ma (mA) | at most 1.0 (tt) | 0.40 | 0.32 | 0.50 | met |
 | quiet_after_done | calibration.pulses_after_done | at most 0 | 0 | 0 | 0 | met |
-| planted_offset | planted.planted_offset_mv | -27 to -23 | -24.8 | -25.7 | -24.8 | met |
-| damping_phase_b | resonance.reduction_pct, second phase | at least 20 | 60.4 | 58.1 | 62.9 | met |
-| kick_quiet, kick_rebound | kick.pulses_after_kick, rebound_mv | 0, at most 8 mV | 0, 0.07 | 0, 0.08 | 0, 0.46 | met |
-| step_recovery, step_quiet | step_40ma.segments_on_ns, late_decisions | at most 600 ns, 0 | 521.5, 0 | 585.1, 0 | 552.5, 0 | met |
-| wake_vdd_dip, wake_damping | sleep_wake.vdd_dip_mv, reduction_pct | at most 20 mV, at least 20% | 12.8, 60.2 | 10.5, 57.0 | 14.3, 60.5 | met |
-| wake_rail_rise, wake_trim_kept, wake_done_kept | sleep_wake.vrail_rise_mv, trim_changed, done_lost | at most 20 mV, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | met |
-| wake_quiet | sleep_wake.decision_after_wake | at most 0 | 0 | 0 | 0 | met |
+| wake_vdd_dip, wake_damping | sleep_wake.vdd_dip_mv, reduction_pct (b) | at most 20 mV, at least 20% | 18.7, 59.3 | 16.2, 50.9 | 18.8, 60.5 | met |
+| wake_rail_rise, wake_trim_kept, wake_done_kept, wake_quiet | sleep_wake (b) | at most 20 mV, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | met |
 | driver_off | driver.off_ns | at most 0.9 | 0.51 | 0.67 | 0.45 | met |
-| off_edge_charge | driver.q_off_pc (pC) | at most 4 | -0.09 | -0.13 | -0.29 | met |
-| band_155mhz | band.higher_155mhz_mv, worst of eight phases | at most 30 | 44.5 | 37.7 | 51 (no trip) | missed, pending |
-| filter rows | filter.cdl_mhz_code0/8/15, vdl_mhz | 7 to 13 MHz, 420 to 780 MHz | 12.7, 9.0, 7.2, 678 | 8.5, 5.9, 4.6, 469 | 17.0, 12.1, 9.8, 899 | missed, pending |
-| offset spread | offset.offset_rise_mv, offset_fall_mv, 30 seeds | mean and 3 sigma within 26 mV | sigma 21.9, 18.8 | | | missed, pending |
+| off_edge_charge, release_charge | driver.q_off_pc, q_on_pc (pC) | at most 4 | -0.09, 0.60 | -0.13, 0.81 | -0.29, 0.67 | met |
+| band_155mhz | band.higher_155mhz_mv, worst of eight phases (a) | at most 30 | | | 33.0 (part 0), 30.65 (part 1) | missed, pending |
+| filter rows | filter.cdl_mhz_code0/8/15, vdl_mhz (c) | 7 to 13 MHz, 420 to 780 MHz | 10.27, 9.36, 10.36, 578 | 8.37, 7.59, 8.41, 440 | 11.98, 10.84, 11.98, 737 | met in the attempt's runs |
+| offset spread | offset.offset_rise_mv, offset_fall_mv, 30 seeds (c) | mean and 3 sigma within 26 mV | sigma 5.36, 5.00 | | | met in the attempt's runs |
+| planted_offset, damping_phase_b, kick_quiet, kick_rebound, step_recovery, step_quiet | | | | | | runs not finished when the figures were taken |
 | vsw_3sigma, model_trip | trim_model, model | | | | | not built, pending |
 | logic_bench, logic_reset | logic | | | | | not built, pending |
 | flow_setup, flow_hold, flow_drc | flow | | | | | not built, pending |
 
-The table's figures were taken with device bypass on. Bypass moved figures
-that the rows judge (the 40 mA step's recovery at ss_cold read 585 ns with it
-and 516 ns without it, and the latency at phase 4 read 3.04 and 2.68 ns, in
-signoff sim runs of the schematic at commit 124fb60), so
-every bench now runs without it, and the next clean-clone run replaces these
-figures.
+The trip and offset benches run at a 10 ps step limit. Halving it held
+every code and moved Vsw and the offsets by at most 0.035 mV (signoff sim
+of the merged circuit, `doc/failures.md`). `make step-check` of the other
+deciding benches (doc/records) ran on the earlier line with device bypass
+on and is to be repeated. `make temperature-drift` ran on the earlier line
+(schematic, tt process, 1.8 V): it calibrated to code 8 at -40 C with Vsw
+19.67 mV and read 20.06 mV at 105 C with that code, and calibrated to code 8
+at 105 C with Vsw 19.63 mV and read 21.43 mV at -40 C. That run did not
+write its record, and it is to be repeated on this line.
 
-`make step-check` (doc/records, with bypass on) held every code and threshold within 0.05 mV
-at half the step limit, except that the band bench at ff_hot calibrated to
-code 6 at 10 ps and to code 7 at 5 ps. `make temperature-drift` (schematic, tt process,
-1.8 V) calibrated to code 8 at -40 C with Vsw 19.67 mV and read 20.06 mV at
-105 C with that code, and calibrated to code 8 at 105 C with Vsw 19.63 mV
-and read 21.43 mV at -40 C; the record file was not written by that run.
-
-The drawn core (`signoff run signoff/oradet_core.toml`) has no DRC error in
-KLayout or Magic, matches its schematic in netgen, and the planted missing via
-is caught. Its pre-trim offsets from the offset bench are below (rising and
-falling, in mV), the extracted ones from that sign-off run and the schematic
-ones from `signoff sim signoff/oradet_core.toml offset --schematic` at each
+The drawn core (`signoff run signoff/oradet_core.toml`, in the clean-clone
+run at aee4e89) has no DRC error in KLayout or Magic, matches its schematic
+in netgen, and the planted missing via is caught. Its pre-trim offsets from
+the offset bench are below (rising and falling, in mV), the extracted ones
+from that run and the schematic ones from `signoff sim
+signoff/oradet_core.toml offset --schematic` of the same circuit at each
 corner. The output trims in `layout/oradet_core.tcl` are set so that
 the extracted thresholds match the schematic at tt, and they hold at that
 corner only.
@@ -110,13 +107,14 @@ corner only.
 | corner | extracted | schematic |
 |---|---|---|
 | tt | 7.03 / 7.68 | 7.06 / 7.68 |
-| ff_hot | -1.66 / -4.13 | 3.56 / 2.99 |
+| ff_hot | -2.99 / -4.13 | 3.56 / 2.99 |
 | ss_cold | no value | 12.32 / 11.51 |
 
 At ss_cold the extracted lines keep toggling, but the rising StrongARM's
 output rises to only about 0.9 V in the clock's low phase and the split's
-pass-gate output to 0.4 to 1.0 V, against 14 to 15 fF and 7 fF of wire. The rising latch is then already set at
-the ramp's -60 mV start and the falling latch never sets, so the bench gives
+pass-gate output to 0.4 to 1.0 V, against 14 to 15 fF and 7 fF of wire
+(scratch copy of the offset deck on the extracted core). The rising latch is
+then already set at the ramp's -60 mV start and the falling latch never sets, so the bench gives
 no value, which is pending.
 
 ## Blocks

@@ -619,6 +619,17 @@ KLU, so the time-out was too short for the 1225 ns run with other runs
 beside it. The whole-circuit time-outs now allow about 1.7 s of one core
 per simulated nanosecond.
 
+In the clean-clone run at aee4e89 each whole-circuit run took 19 to 27
+minutes with eight runs on eight cores (resonance 1360 to 1599 s,
+calibration 1166 to 1453 s, ripple 1334 to 1461 s), about a quarter longer
+than in the run at a6080fa, and the whole run was headed well past two
+hours. The whole-circuit benches therefore use KLU again. On their first
+200 ns at tt it took the same iterations as the default solver on this line
+and about 15% less time. The core-alone benches, where the stale pivot
+order showed, keep the default solver, and the benches now start longest
+first. Neither change was in that run, and KLU has not been tried on the
+whole circuit at ss_cold or ff_hot with this line.
+
 ## Core drawn for the merged circuit
 
 The drawn core was updated to the merged filter resistor (250/0.25 gate
@@ -629,8 +640,9 @@ found by DRC, and both blocks are now placed from the devices' own sizes.
 The core has no DRC error in KLayout or Magic, matches its schematic in
 netgen (271 devices) and carries 2546 fF of wiring. With the output trims
 re-derived (25 um on vdl), the extracted offsets read 7.03 and 7.68 mV at tt
-against 7.06 and 7.68 mV on the schematic, and -1.66 and -4.13 mV at ff_hot
-against 3.56 and 2.99 mV.
+against 7.06 and 7.68 mV on the schematic, and -2.99 and -4.13 mV at ff_hot
+against 3.56 and 2.99 mV (extracted figures from the clean-clone run at
+aee4e89, schematic ones from signoff sim of the same circuit).
 
 At ss_cold the extracted lines now keep toggling, but the rising sampler's
 output `onr` swings only to about 0.9 V and the split's pass-gate output to

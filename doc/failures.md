@@ -627,8 +627,9 @@ hours. The whole-circuit benches therefore use KLU again. On their first
 200 ns at tt it took the same iterations as the default solver on this line
 and about 15% less time. The core-alone benches, where the stale pivot
 order showed, keep the default solver, and the benches now start longest
-first. Neither change was in that run, and KLU has not been tried on the
-whole circuit at ss_cold or ff_hot with this line.
+first. On the first 150 ns of that run's calibration decks KLU took 40808
+against 40771 iterations at ff_hot and 30057 against 30026 at ss_cold, in
+199 against 266 s and 147 against 170 s. Neither change was in that run.
 
 ## Core drawn for the merged circuit
 

@@ -628,9 +628,10 @@ hours. The whole-circuit benches therefore use KLU again. On their first
 and about 15% less time. The core-alone benches, where the stale pivot
 order showed, keep the default solver. In that run the runs started in the
 order of the rows that name them, and step_40ma and sleep_wake, the
-longest, had not started after 77 minutes, so their rows now come first. On the first 150 ns of that run's calibration decks KLU took 40808
-against 40771 iterations at ff_hot and 30057 against 30026 at ss_cold, in
-199 against 266 s and 147 against 170 s. Neither change was in that run.
+longest, had not started after 77 minutes, so their rows now come first.
+On the first 150 ns of that run's calibration decks KLU took 40808 against
+40771 iterations at ff_hot and 30057 against 30026 at ss_cold, in 199
+against 266 s and 147 against 170 s. Neither change was in that run.
 
 ## Core drawn for the merged circuit
 

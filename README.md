@@ -48,8 +48,9 @@ filter attempt. That run had not finished every bench when these figures
 were taken. A cell marked (a) comes from `signoff sim` runs of the same
 circuit before the merge (branch point bd63903), (b) from ngspice on the
 sleep and wake decks that those runs generated, run outside signoff past the
-bench's former time-out, and (c) from the filter and line attempts in their
-own work trees on the schematic, as recorded in `doc/failures.md`. The
+bench's former time-out, and (d) from ngspice on the planted decks that the
+clean-clone run generated, run outside signoff after that run's 10-minute
+time-out stopped them (651 and 708 s with nine other runs beside them). The
 binding limits are the specification's; the other rows are the project's
 own. Rows that miss are listed in `signoff/pending` with their reasons. The
 drawn core is checked in its own configuration (below) but is not yet what
@@ -66,8 +67,8 @@ extracted sensor, are judged on the schematic.
 | offset_pre | trip.offset_pre_mv | reported | 6.9 | 11.6 | 2.8 | |
 | code_centred_trip | trip.trim_code | 6 to 9 | 8 | 8 | 8 | met |
 | code_centred_system | calibration.trim_code | 6 to 9 | 8 | 8 | 8 | met |
-| latency, latency_phases | latency.latency_ns, phases 0 to 3 | at most 4 (ss_cold) | | 2.22, 2.69, 2.48, 2.29 | | met on the schematic |
-| latency_phases | latency.latency_ns, phase 4 (a) | at most 4 (ss_cold) | | 2.16 | | met on the schematic |
+| latency, latency_phases | latency.latency_ns, phases 0 to 7 | at most 4 (ss_cold) | | 2.22, 2.69, 2.48, 2.29, 2.16, 2.78, 2.56, 2.36 | | met on the schematic |
+| kick_quiet, kick_rebound | kick.pulses_after_kick, rebound_mv | 0, at most 8 mV | 0, 0.22 | 0, 0.05 | 0, 0.53 | met |
 | ripple | ripple.damp_pulses | at most 0 | 0 | 0 | 0 | met |
 | calibration | calibration.cal_cycles | at most 176 | 169.3 | 169.3 | 169.3 | met |
 | sensor_current | calibration.sensor_ma (mA) | at most 1.0 (tt) | 0.40 | 0.32 | 0.50 | met |
@@ -77,9 +78,10 @@ extracted sensor, are judged on the schematic.
 | driver_off | driver.off_ns | at most 0.9 | 0.51 | 0.67 | 0.45 | met |
 | off_edge_charge, release_charge | driver.q_off_pc, q_on_pc (pC) | at most 4 | -0.09, 0.60 | -0.13, 0.81 | -0.29, 0.67 | met |
 | band_155mhz | band.higher_155mhz_mv, worst of eight phases (a) | at most 30 | | | 33.0 (part 0), 30.65 (part 1) | missed, pending |
-| filter rows | filter.cdl_mhz_code0/8/15, vdl_mhz (c) | 7 to 13 MHz, 420 to 780 MHz | 10.27, 9.36, 10.36, 578 | 8.37, 7.59, 8.41, 440 | 11.98, 10.84, 11.98, 737 | met in the attempt's runs |
-| offset spread | offset.offset_rise_mv, offset_fall_mv, 30 seeds (c) | mean and 3 sigma within 26 mV | sigma 5.36, 5.00 | | | met in the attempt's runs |
-| planted_offset, damping_phase_b, kick_quiet, kick_rebound, step_recovery, step_quiet | | | | | | runs not finished when the figures were taken |
+| filter rows | filter.cdl_mhz_code0/8/15, vdl_mhz | 7 to 13 MHz, 420 to 780 MHz | 10.27, 9.36, 10.36, 578 | 8.37, 7.59, 8.41, 440 | 11.98, 10.84, 11.98, 737 | met |
+| offset spread | offset.offset_rise_mv, offset_fall_mv, 30 seeds | mean and 3 sigma within 26 mV | mean 7.16, 7.21, sigma 4.63, 4.19 | | | met |
+| damping_phase_b, step_recovery, step_quiet | | | | | | runs not finished when the figures were taken |
+| planted_offset | planted.planted_offset_mv (d) | -27 to -23 | -24.81 | | -24.80 | met; ran past its 10-minute time-out in that run |
 | vsw_3sigma, model_trip | trim_model, model | | | | | not built, pending |
 | logic_bench, logic_reset | logic | | | | | not built, pending |
 | flow_setup, flow_hold, flow_drc | flow | | | | | not built, pending |

@@ -666,3 +666,12 @@ and ff_hot against 5 ps, and the offset bench moved each offset by at most
 0.029 mV (signoff sim of the merged circuit at each limit, the ff_hot run at
 5 ps finished outside signoff without a time-out). Both benches now run at
 10 ps, which takes about 0.56 of the time at 5 ps.
+
+## Planted bench past its time-out
+
+In the clean-clone run at aee4e89 the planted bench gave no value at any
+corner, because its two 245 ns runs at the natural time step went past the
+10-minute time-out with the default solver and nine other runs beside them.
+ngspice on the same generated decks, outside signoff, took 651 s at tt and
+708 s at ff_hot and read -24.81 and -24.80 mV, within the row. The time-out
+is now 25 minutes.

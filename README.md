@@ -77,7 +77,7 @@ extracted sensor, are judged on the schematic.
 | wake_rail_rise, wake_trim_kept, wake_done_kept, wake_quiet | sleep_wake (b) | at most 20 mV, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | met |
 | driver_off | driver.off_ns | at most 0.9 | 0.51 | 0.67 | 0.45 | met |
 | off_edge_charge, release_charge | driver.q_off_pc, q_on_pc (pC) | at most 4 | -0.09, 0.60 | -0.13, 0.81 | -0.29, 0.67 | met |
-| band_155mhz | band.higher_155mhz_mv, worst of eight phases (a) | at most 30 | | | 33.0 (part 0), 30.65 (part 1) | missed, pending |
+| band_155mhz | band.higher_155mhz_mv, parts 0 and 1 (four phases each) | at most 30 | 35.3, 33.1 | 40.0, 38.4 | 33.0, 30.65 | missed, pending |
 | filter rows | filter.cdl_mhz_code0/8/15, vdl_mhz | 7 to 13 MHz, 420 to 780 MHz | 10.27, 9.36, 10.36, 578 | 8.37, 7.59, 8.41, 440 | 11.98, 10.84, 11.98, 737 | met |
 | offset spread | offset.offset_rise_mv, offset_fall_mv, 30 seeds | mean and 3 sigma within 26 mV | mean 7.16, 7.21, sigma 4.63, 4.19 | | | met |
 | damping_phase_b, step_recovery, step_quiet | | | | | | runs not finished when the figures were taken |

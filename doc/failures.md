@@ -610,7 +610,12 @@ cycles, with 0.40 and 0.50 mA of sensor current, and the trip bench on code
 dip of the real rail at wake reads 18.7, 16.2 and 18.8 mV at tt, ss_cold and
 ff_hot against 20 mV, because wake now charges about 53 pF of filter
 capacitance. The band bench at ff_hot still misses, with 33.0 and 30.65 mV
-at the worst phases, 3/8 and 7/8 of the clock period.
+at the worst phases, 3/8 and 7/8 of the clock period. In the clean-clone run
+at aee4e89 the band bench read 35.3 and 33.1 mV at tt and 40.0 and 38.4 mV
+at ss_cold, against 26.1 to 29.0 mV for the same line with the second
+filter attempt, so the third filter trades the band at tt and ss_cold for
+the filter rows. Its lower drop and larger C_CDL were not compared with the
+second filter like for like on the band bench, so the cause is open.
 
 The sleep and wake bench ran past its 30-minute time-out at every corner.
 Its first 200 ns at tt took the same 50.5k to 52.0k iterations on the

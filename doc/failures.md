@@ -621,8 +621,9 @@ The sleep and wake bench ran past its 30-minute time-out at every corner.
 Its first 200 ns at tt took the same 50.5k to 52.0k iterations on the
 earlier and the merged circuit, and the default solver cost about 15% over
 KLU, so the time-out was too short for the 1225 ns run with other runs
-beside it. The whole-circuit time-outs now allow about 1.7 s of one core
-per simulated nanosecond.
+beside it. In the clean-clone run at aee4e89 it took 2534 s at tt and the
+kick bench 2141 s, so the whole-circuit time-outs now allow about 3 s of
+one core per simulated nanosecond.
 
 In the clean-clone run at aee4e89 each whole-circuit run took 19 to 27
 minutes with eight runs on eight cores (resonance 1360 to 1599 s,

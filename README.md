@@ -45,10 +45,7 @@ Figures are from `signoff run signoff/oradet.toml` on the schematic
 (transistors with estimated wire loads), run by `.ci/run` in a clean clone on
 2026-12-24 at commit aee4e89, the merge of the resized line and the third
 filter attempt. That run had not finished every bench when these figures
-were taken. A cell marked (a) comes from ngspice on the sleep and wake
-deck that a `signoff sim` run of the same circuit before the merge (branch
-point bd63903) generated, run outside signoff past the bench's former
-time-out, and (b) from ngspice on the planted decks that the
+were taken. A cell marked (a) comes from ngspice on the planted decks that the
 clean-clone run generated, run outside signoff after that run's 10-minute
 time-out stopped them (651 and 708 s with nine other runs beside them). The
 binding limits are the specification's; the other rows are the project's
@@ -73,16 +70,16 @@ extracted sensor, are judged on the schematic.
 | calibration | calibration.cal_cycles | at most 176 | 169.3 | 169.3 | 169.3 | met |
 | sensor_current | calibration.sensor_ma (mA) | at most 1.0 (tt) | 0.40 | 0.32 | 0.50 | met |
 | quiet_after_done | calibration.pulses_after_done | at most 0 | 0 | 0 | 0 | met |
-| wake_vdd_dip, wake_damping | sleep_wake.vdd_dip_mv, reduction_pct, ff_hot (a) | at most 20 mV, at least 20% | 18.2, 60.0 | 15.8, 46.5 | 18.8, 60.5 | met |
-| wake_rail_rise, wake_trim_kept, wake_done_kept, wake_quiet | sleep_wake, ff_hot (a) | at most 20 mV, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | met |
+| wake_vdd_dip, wake_damping | sleep_wake.vdd_dip_mv, reduction_pct | at most 20 mV, at least 20% | 18.2, 60.0 | 15.8, 46.5 | 18.8, 60.6 | met |
+| wake_rail_rise, wake_trim_kept, wake_done_kept, wake_quiet | sleep_wake | at most 20 mV, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | met |
 | driver_off | driver.off_ns | at most 0.9 | 0.51 | 0.67 | 0.45 | met |
 | off_edge_charge, release_charge | driver.q_off_pc, q_on_pc (pC) | at most 4 | -0.09, 0.60 | -0.13, 0.81 | -0.29, 0.67 | met |
 | band_155mhz | band.higher_155mhz_mv, parts 0 and 1 (four phases each) | at most 30 | 35.3, 33.1 | 40.0, 38.4 | 33.0, 30.65 | missed, pending |
 | filter rows | filter.cdl_mhz_code0/8/15, vdl_mhz | 7 to 13 MHz, 420 to 780 MHz | 10.27, 9.36, 10.36, 578 | 8.37, 7.59, 8.41, 440 | 11.98, 10.84, 11.98, 737 | met |
 | offset spread | offset.offset_rise_mv, offset_fall_mv, 30 seeds | mean and 3 sigma within 26 mV | mean 7.16, 7.21, sigma 4.63, 4.19 | | | met |
 | damping_phase_b, loop_stability_phase_b | resonance.reduction_pct, pulses_after_stop, second phase | at least 20, at most 0 | 62.7, 0 | 57.9, 0 | 62.8, 0 | met |
-| step_recovery, step_quiet | step_40ma | | | | | runs not finished when the figures were taken |
-| planted_offset | planted.planted_offset_mv (b) | -27 to -23 | -24.81 | | -24.80 | met; ran past its 10-minute time-out in that run |
+| step_recovery, step_quiet | step_40ma.segments_on_ns, late_decisions | at most 600 ns, 0 | 508.1, 0 | 517.7, 0 | | met at tt and ss_cold; ff_hot not finished when the figures were taken |
+| planted_offset | planted.planted_offset_mv (a) | -27 to -23 | -24.81 | | -24.80 | met; ran past its 10-minute time-out in that run |
 | vsw_3sigma, model_trip | trim_model, model | | | | | not built, pending |
 | logic_bench, logic_reset | logic | | | | | not built, pending |
 | flow_setup, flow_hold, flow_drc | flow | | | | | not built, pending |

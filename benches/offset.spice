@@ -8,7 +8,8 @@
 .param v0 = {vdd - 0.004}
 .param tper = {1/620e6}
 .param code = 8
-* Halving this limit moved each offset by under 0.05 mV (make step-check)
+* Halving this limit moved each offset by under 0.05 mV at every corner
+* (signoff sim at 10 and 5 ps; make step-check repeats it)
 .param tmax = 10p
 .csparam tmax = {tmax}
 .param step = 0

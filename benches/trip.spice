@@ -5,7 +5,7 @@
 .param tper = {1/620e6}
 .param v0 = {vdd - 0.004}
 * Halving this limit moved Vsw by under 0.05 mV at every corner and kept
-* the code (make step-check)
+* the code (signoff sim at 10 and 5 ps; make step-check repeats it)
 .param tmax = 10p
 .csparam tmax = {tmax}
 

@@ -110,12 +110,14 @@ corner only.
 | ff_hot | -2.99 / -4.13 | 3.56 / 2.99 |
 | ss_cold | no value | 12.32 / 11.51 |
 
-At ss_cold the extracted lines keep toggling, but the rising StrongARM's
-output rises to only about 0.9 V in the clock's low phase and the split's
-pass-gate output to 0.4 to 1.0 V, against 14 to 15 fF and 7 fF of wire
-(scratch copy of the offset deck on the extracted core). The rising latch is
-then already set at the ramp's -60 mV start and the falling latch never sets, so the bench gives
-no value, which is pending.
+At ss_cold the extracted core gives no value. Its split, the stage that
+turns each VDL output into the sampler's complementary data pair, takes 590 ps from the
+line output to its rising output against 160 ps on the schematic, because
+its small devices drive their wire, while the CDL output clocks the StrongARM
+directly. That extra delay is worth over 100 mV of threshold, outside the
+offset ramp and the trim range (offset deck cut to 90 ns at ss_cold, run on
+the extracted core and on the schematic outside signoff; `doc/failures.md`,
+extracted core at ss_cold). This is pending.
 
 ## Blocks
 
@@ -126,7 +128,7 @@ no value, which is pending.
 | `oradet_rfilt` | `spice/oradet_rfilt.spice` | linear-mode pfet resistor with its gates on a diode-referenced divider, about 490 to 940 ohm in 16 equal steps at tt |
 | `oradet_rstep` | `spice/oradet_rstep.spice` | 145 ohm res_high_po step with a pfet bypass |
 | `oradet_cfilt` | `spice/oradet_cfilt.spice` | cap_mim_m3_1: C_CDL 15.1 pF and four binary sections switched out with the trim (22 pF at mid code), C_VDL 1.4 pF, 21.5 pF across R_VDL |
-| `oradet_arbiter` | `spice/oradet_arbiter.spice` | two StrongARM samplers, NAND latches, OR |
+| `oradet_arbiter` | `spice/oradet_arbiter.spice` | two splits, two StrongARM samplers, two NOR latches behind low-threshold inverters, OR |
 | `oradet_driver` | `spice/oradet_driver.spice` | hold latches, tapered gate drivers, and half-size dummy segments that cancel the arrays' gate charge |
 | `oradet_header`, `oradet_footer` | `spice/oradet_header.spice`, `spice/oradet_footer.spice` | 8 segments of 1.6 ohm each |
 | `oradet_core` | `spice/oradet_core.spice` | lines, filter resistors, precharge switches, step, sinks, bias and its copy on the VDL supply, arbiter; drawn in `layout/oradet_core.tcl` |

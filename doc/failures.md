@@ -681,3 +681,55 @@ corner, because its two 245 ns runs at the natural time step went past the
 ngspice on the same generated decks, outside signoff, took 651 s at tt and
 708 s at ff_hot and read -24.81 and -24.80 mV, within the row. The time-out
 is now 25 minutes.
+
+## Extracted core at ss_cold: the split's delay
+
+The earlier reason for the missing ss_cold value on the extracted core (weak
+StrongARM precharge against the wire) was not the cause. Compared like with
+like (the offset deck of the clean-clone run at 8bfb3f8 cut to 90 ns, ss_cold,
+code 8, the same start, once on the extracted core and once on the
+schematic, outside signoff), the rising-wave split takes 590 ps from the VDL
+line output's rising edge to its rising output `vdlp` on the extracted core
+against 160 ps on the schematic, and 430 ps against 150 ps to `vdln`. Its
+first inverter alone takes 290 ps against 110 ps, because its 0.42 um nfet
+drives the wire of `n1` and, through the held-on pass gate, that of `vdln`.
+The CDL output clocks the StrongARM directly, so the extra 430 ps lands on
+the data side only. At about 3 ps/mV that is over 100 mV, far outside the
+offset ramp of +-60 mV and the trim range, so the rising latch is set from
+the start and the bench gives no value. At tt and ff_hot the same wire costs
+less, and the output trims re-centred it there.
+
+Attempt: matched clock split. The CDL outputs were given a split of their
+own in front of each StrongARM's clock, with dummy gates so that both splits
+of a sampler drive equal loads, and the line outputs' dummy loads were
+removed (separate work tree, schematic). The offset bench read -39.47 and
+-39.02 mV at tt and -32.73 and -33.60 mV at ss_cold (signoff sim, schematic)
+against 7.06/7.68 and 12.32/11.51 mV before. The split delay now cancels,
+but the StrongARM decides some time after its clock starts to rise, and the
+old split on the data side had balanced that, so the threshold moved by
+about -45 mV, outside the trim range, and the spread between corners did not
+shrink (6.7 mV against 5.3 mV). Not kept. What is left to try: re-centre the
+matched splits with a load on the data split's outputs that scales with the
+StrongARM's aperture, or a split drawn compact enough that its wire stays
+near the schematic's.
+
+## Band at 155 MHz: four samples a period
+
+The band row (the higher of the two samplers at most 30 mV at 155 MHz) has
+missed on every line so far: 44.5, 37.7 and 51 mV on the earlier line; 28.9,
+28.5 and 37.6 mV on the second resized line with the second filter; 35.3,
+40.0 and 33.0 mV (part 0) on the merged line and third filter, at tt,
+ss_cold and ff_hot (band bench, schematic; the last from the clean-clone run
+at aee4e89). Each sampler decides once per clock period, and 620 MHz is four
+times 155 MHz, so at the worst phase its four samples a period sit 45 degrees
+either side of the peak and see 0.707 of the amplitude. Even with a response
+at 155 MHz equal to the one at DC, the row then needs Vsw below 30 x 0.707 =
+21.2 mV at every corner; with Vsw at the specification's 20 mV the bound
+alone is 28.3 mV. In that run Vsw was 22.2, 21.0 and 19.7 mV, and the band bench read 1.59,
+1.91 and 1.68 times Vsw, so besides the sampling bound of 1.41 the lines and
+filters lose a factor of 1.12, 1.35 and 1.19 at 155 MHz against DC, most at
+ss_cold, where review case C3 found the slope toward a trip lower at 155 MHz
+than for a slow ramp. The row can only be met with Vsw below its 20 mV centre
+(a shorter R_step, within the vsw row's -8 mV, with the ripple and kick rows
+run again) or with a response at 155 MHz that is flat within 6% at every
+corner. Neither has been tried, and the row stays pending.

@@ -224,12 +224,16 @@ core-alone decks beside it. Each case below was seen in a run.
        outdrive the switches, so the line responds less toward a trip than
        away from it, and 155 MHz bursts need more than the DC threshold.
      - serious
-     - Not fixed yet. The band bench now measures each sampler's threshold
-       for a 155 MHz sine at eight phases over the clock period, and 600 MHz.
-       A first resized line closed the gap between the polarities and cut
-       the offset spread to 4.5 mV, but drew four times the current, slowed
-       the line and moved Vsw, so it was not kept (``doc/failures.md``).
-     - band bench, row ``band_155mhz``.
+     - Partly fixed. The band bench measures each sampler's threshold for a
+       155 MHz sine at eight phases over the clock period, and 600 MHz. The
+       second resized line (merged) keeps the starving pfets at low overdrive
+       and raised the slope from 1.0 to 2.7 ps/mV at tt. The band row still
+       misses (35.3, 40.0 and 33.0 mV at tt, ss_cold and ff_hot in the
+       clean-clone run at aee4e89), because each sampler sees 0.707 of the
+       amplitude at the worst phase of its four samples a period and the
+       lines and filters lose a further 12 to 35% at 155 MHz, most at
+       ss_cold (``doc/failures.md``, band at 155 MHz).
+     - band bench, row ``band_155mhz`` (pending).
    * - C4
      - The whole circuit landed at code 1 at ff_hot, with no room for
        mismatch.

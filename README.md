@@ -88,11 +88,13 @@ The trip and offset benches run at a 10 ps step limit. Halving it held
 every code and moved Vsw and the offsets by at most 0.035 mV (signoff sim
 of the merged circuit, `doc/failures.md`). `make step-check` of the other
 deciding benches (doc/records) ran on the earlier line with device bypass
-on and is to be repeated. `make temperature-drift` ran on the earlier line
-(schematic, tt process, 1.8 V): it calibrated to code 8 at -40 C with Vsw
-19.67 mV and read 20.06 mV at 105 C with that code, and calibrated to code 8
-at 105 C with Vsw 19.63 mV and read 21.43 mV at -40 C. That run did not
-write its record, and it is to be repeated on this line.
+on and is to be repeated. `make temperature-drift` (doc/records/temperature-drift.md, schematic, tt
+process, 1.8 V, commit 2d231a9, the same circuit as 8bfb3f8) calibrated to
+code 9 at -40 C with Vsw 21.29 mV and read 18.55 mV at 105 C with that code,
+and calibrated to code 8 at 105 C with Vsw 20.52 mV and read 25.59 mV at -40
+C, so Vsw stays inside the vsw row's 12 to 28 mV both ways. The calibration
+figure comes from the trip bench and the read from the offset bench with the
+code pinned; the two benches were not compared at one temperature.
 
 The drawn core (`signoff run signoff/oradet_core.toml`, in the clean-clone
 run at aee4e89) has no DRC error in KLayout or Magic, matches its schematic

@@ -96,6 +96,14 @@ C, so Vsw stays inside the vsw row's 12 to 28 mV both ways. The calibration
 figure comes from the trip bench and the read from the offset bench with the
 code pinned; the two benches were not compared at one temperature.
 
+`make crossings` (doc/records/crossings.md, schematic, commit a2a1376, the
+same circuit as 8bfb3f8) ran the offset, filter and driver benches at four
+crossings of the ranges: ss at -40 C with 1.98 V, ff at 105 C with 1.62 V, ss
+with the passives low and ff with the passives high. Every row held: offsets
+2.6 to 12.5 mV, CDL corners 8.6 to 11.2 MHz, VDL corners 449 to 718 MHz,
+driver off time 0.45 to 0.67 ns and off-edge and release charge within -0.32
+to 0.72 pC.
+
 The drawn core (`signoff run signoff/oradet_core.toml`, in the clean-clone
 run at aee4e89) has no DRC error in KLayout or Magic, matches its schematic
 in netgen, and the planted missing via is caught. Its pre-trim offsets from

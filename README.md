@@ -43,16 +43,14 @@ and falling-edge samplers.
 
 Figures are from `signoff run signoff/oradet.toml` on the schematic
 (transistors with estimated wire loads), run by `.ci/run` in a clean clone on
-2026-12-24 at commit aee4e89, the merge of the resized line and the third
-filter attempt. That run had not finished every bench when these figures
-were taken. A cell marked (a) comes from ngspice on the planted decks that the
-clean-clone run generated, run outside signoff after that run's 10-minute
-time-out stopped them (651 and 708 s with nine other runs beside them). The
-binding limits are the specification's; the other rows are the project's
-own. Rows that miss are listed in `signoff/pending` with their reasons. The
-drawn core is checked in its own configuration (below) but is not yet what
-these benches simulate, so the vsw and latency rows, which name the
-extracted sensor, are judged on the schematic.
+2026-12-25 at commit 8bfb3f8. That run took 107 minutes on eight cores and
+failed only on the step-resistor fault, whose patch no longer applied to the
+merged step; the patch is rebased since (see below). The binding limits are
+the specification's; the other rows are the project's own. Rows that miss
+are listed in `signoff/pending` with their reasons. The drawn core is checked
+in its own configuration (below) but is not yet what these benches simulate,
+so the vsw and latency rows, which name the extracted sensor, are judged on
+the schematic.
 
 | row | figure | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
@@ -64,22 +62,22 @@ extracted sensor, are judged on the schematic.
 | offset_pre | trip.offset_pre_mv | reported | 6.9 | 11.6 | 2.8 | |
 | code_centred_trip | trip.trim_code | 6 to 9 | 8 | 8 | 8 | met |
 | code_centred_system | calibration.trim_code | 6 to 9 | 8 | 8 | 8 | met |
-| latency, latency_phases | latency.latency_ns, phases 0 to 7 | at most 4 (ss_cold) | | 2.22, 2.69, 2.48, 2.29, 2.16, 2.78, 2.56, 2.36 | | met on the schematic |
+| latency, latency_phases | latency.latency_ns, phases 0 to 7 | at most 4 (ss_cold) | | 2.21, 2.69, 2.48, 2.29, 2.17, 2.77, 2.56, 2.36 | | met on the schematic |
 | kick_quiet, kick_rebound | kick.pulses_after_kick, rebound_mv | 0, at most 8 mV | 0, 0.22 | 0, 0.05 | 0, 0.53 | met |
 | ripple | ripple.damp_pulses | at most 0 | 0 | 0 | 0 | met |
 | calibration | calibration.cal_cycles | at most 176 | 169.3 | 169.3 | 169.3 | met |
 | sensor_current | calibration.sensor_ma (mA) | at most 1.0 (tt) | 0.40 | 0.32 | 0.50 | met |
 | quiet_after_done | calibration.pulses_after_done | at most 0 | 0 | 0 | 0 | met |
-| wake_vdd_dip, wake_damping | sleep_wake.vdd_dip_mv, reduction_pct | at most 20 mV, at least 20% | 18.2, 60.0 | 15.8, 46.5 | 18.8, 60.6 | met |
+| wake_vdd_dip, wake_damping | sleep_wake.vdd_dip_mv, reduction_pct | at most 20 mV, at least 20% | 19.0, 60.0 | 15.8, 46.5 | 18.8, 60.6 | met |
 | wake_rail_rise, wake_trim_kept, wake_done_kept, wake_quiet | sleep_wake | at most 20 mV, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | met |
 | driver_off | driver.off_ns | at most 0.9 | 0.51 | 0.67 | 0.45 | met |
 | off_edge_charge, release_charge | driver.q_off_pc, q_on_pc (pC) | at most 4 | -0.09, 0.60 | -0.13, 0.81 | -0.29, 0.67 | met |
 | band_155mhz | band.higher_155mhz_mv, parts 0 and 1 (four phases each) | at most 30 | 35.3, 33.1 | 40.0, 38.4 | 33.0, 30.65 | missed, pending |
 | filter rows | filter.cdl_mhz_code0/8/15, vdl_mhz | 7 to 13 MHz, 420 to 780 MHz | 10.27, 9.36, 10.36, 578 | 8.37, 7.59, 8.41, 440 | 11.98, 10.84, 11.98, 737 | met |
 | offset spread | offset.offset_rise_mv, offset_fall_mv, 30 seeds | mean and 3 sigma within 26 mV | mean 7.16, 7.21, sigma 4.63, 4.19 | | | met |
-| damping_phase_b, loop_stability_phase_b | resonance.reduction_pct, pulses_after_stop, second phase | at least 20, at most 0 | 62.7, 0 | 57.9, 0 | 62.8, 0 | met |
-| step_recovery, step_quiet | step_40ma.segments_on_ns, late_decisions | at most 600 ns, 0 | 508.1, 0 | 517.7, 0 | | met at tt and ss_cold; ff_hot not finished when the figures were taken |
-| planted_offset | planted.planted_offset_mv (a) | -27 to -23 | -24.81 | | -24.80 | met; ran past its 10-minute time-out in that run |
+| damping_phase_b, loop_stability_phase_b | resonance.reduction_pct, pulses_after_stop, second phase | at least 20, at most 0 | 62.7, 0 | 58.0, 0 | 62.8, 0 | met |
+| step_recovery, step_quiet | step_40ma.segments_on_ns, late_decisions | at most 600 ns, 0 | 508.1, 0 | 517.7, 0 | 503.7, 0 | met |
+| planted_offset | planted.planted_offset_mv | -27 to -23 | -25.26 | -24.79 | -24.81 | met |
 | vsw_3sigma, model_trip | trim_model, model | | | | | not built, pending |
 | logic_bench, logic_reset | logic | | | | | not built, pending |
 | flow_setup, flow_hold, flow_drc | flow | | | | | not built, pending |
@@ -226,11 +224,11 @@ records in `tests/cases/` (written by `tests/make_cases.py`).
 | ctrl_rtl | the Icarus bench of `oradet_ctrl` (`make ctrl-bench`) |
 
 Every bench that judges the sensor's decisions takes its transient step
-limit from the parameter `tmax` (20 ps whole-circuit, 5 ps core alone), and
+limit from the parameter `tmax` (20 ps whole-circuit, 10 ps core alone), and
 `make step-check` reruns them at half of it.
 
 Three planted faults are `[[fault]]` entries with patches in `tests/faults/`:
-a search step one block too long (calibration row), the step resistor
+a search step one block too long (row ctrl_cases), the step resistor
 drawn at half its width (vsw row), and a missing via in the drawn core (LVS
 of `signoff/oradet_core.toml`).
 

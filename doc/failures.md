@@ -88,6 +88,13 @@ times of the clean-clone run at a6080fa, where eight runs shared eight cores,
 add up to about 570 minutes of one core, so `.ci/run` would take well over
 120 minutes on two cores.
 
+Gear integration does not help either. The calibration deck of the
+clean-clone run at 8bfb3f8 (tt, schematic, KLU, first 120 ns, two copies run
+side by side beside that run) took 26227 Newton iterations and 524 rejected
+points with the trapezoidal rule against 30881 and 1206 with Gear, in 130
+against 164 s. That clean-clone run itself took 107 minutes on eight cores
+and 748 minutes of CPU time.
+
 ## Device bypass that moved the figures
 
 Device bypass (`.option bypass=1`) had been added to every whole-circuit
@@ -733,3 +740,12 @@ than for a slow ramp. The row can only be met with Vsw below its 20 mV centre
 (a shorter R_step, within the vsw row's -8 mV, with the ripple and kick rows
 run again) or with a response at 155 MHz that is flat within 6% at every
 corner. Neither has been tried, and the row stays pending.
+
+## Fault patch left on the old step
+
+The clean-clone run at 8bfb3f8 met or listed every row, but signoff failed
+the faults check, because the step-resistor fault's patch still carried the
+earlier step's length (l=2.3) and no longer applied to the merged step
+(l=1.58). The merge at aee4e89 changed the step without the patch. The patch
+now carries the merged step's lines and the same slip, the width 2.85 um for
+5.73 um, which doubles the step from 162 to 323 ohm at tt.

@@ -749,3 +749,18 @@ earlier step's length (l=2.3) and no longer applied to the merged step
 (l=1.58). The merge at aee4e89 changed the step without the patch. The patch
 now carries the merged step's lines and the same slip, the width 2.85 um for
 5.73 um, which doubles the step from 162 to 323 ohm at tt.
+
+## Offset spread at ss_cold
+
+`make mismatch-corners` (commit cb7796a, the same circuit as 8bfb3f8,
+schematic, 30 seeds a corner) read the rising-wave pre-trim offset at
+ss_cold at a mean of 11.63 mV and a sigma of 4.93 mV, so mean plus 3 sigma
+is 26.43 mV, 0.43 mV over the 26 mV that codes 1 to 14 null. The falling
+wave reads 25.85 mV there, and ff_hot holds both (means 2.93 and 3.48 mV,
+sigmas 4.62 and 3.69 mV). The spread is close to the 4.63 and 4.19 mV at tt;
+what differs is the systematic offset, 11.6 mV at ss_cold against 7.2 mV at
+tt on the same bench and seeds. Part of it is the split in front of each
+sampler's data inputs, which the CDL clock does not pass through and which
+slows more at ss_cold (see "Extracted core at ss_cold" above). Not mended
+yet; a data path and clock path of equal stages, re-centred, is the fix to
+try.

@@ -759,8 +759,6 @@ is 26.43 mV, 0.43 mV over the 26 mV that codes 1 to 14 null. The falling
 wave reads 25.85 mV there, and ff_hot holds both (means 2.93 and 3.48 mV,
 sigmas 4.62 and 3.69 mV). The spread is close to the 4.63 and 4.19 mV at tt;
 what differs is the systematic offset, 11.6 mV at ss_cold against 7.2 mV at
-tt on the same bench and seeds. Part of it is the split in front of each
-sampler's data inputs, which the CDL clock does not pass through and which
-slows more at ss_cold (see "Extracted core at ss_cold" above). Not mended
-yet; a data path and clock path of equal stages, re-centred, is the fix to
-try.
+tt on the same bench and seeds. Its cause is not traced: the matched clock
+split tried above did not narrow the gap between tt and ss_cold on the
+schematic (6.7 against 5.3 mV at mid code, seed-free runs). Not mended yet.

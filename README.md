@@ -102,6 +102,15 @@ with the passives low and ff with the passives high. Every row held: offsets
 driver off time 0.45 to 0.67 ns and off-edge and release charge within -0.32
 to 0.72 pC.
 
+`make mismatch-corners` (doc/records/mismatch-corners.md, schematic, commit
+cb7796a, the same circuit as 8bfb3f8) ran the offset bench's 30 seeds at
+ss_cold and ff_hot. At ff_hot both polarities hold (mean plus 3 sigma 16.79
+and 14.54 mV, means 2.93 and 3.48 mV). At ss_cold the falling wave holds with
+25.85 mV, but the rising wave reads 26.43 mV, 0.43 mV outside the 26 mV that
+codes 1 to 14 null, because its mean sits at 11.63 mV against 7.16 mV at tt;
+this is pending. The seed with the largest rise-to-fall difference is seed
+12 at ss_cold (13.78 mV); the latency run at that seed is not built yet.
+
 The drawn core (`signoff run signoff/oradet_core.toml`, in the clean-clone
 run at aee4e89) has no DRC error in KLayout or Magic, matches its schematic
 in netgen, and the planted missing via is caught. Its pre-trim offsets from

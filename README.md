@@ -84,9 +84,13 @@ the schematic.
 
 The trip and offset benches run at a 10 ps step limit. Halving it held
 every code and moved Vsw and the offsets by at most 0.035 mV (signoff sim
-of the merged circuit, `doc/failures.md`). `make step-check` of the other
-deciding benches (doc/records) ran on the earlier line with device bypass
-on and is to be repeated. `make temperature-drift` (doc/records/temperature-drift.md, schematic, tt
+of the merged circuit, `doc/failures.md`). On this line the calibration bench
+at 10 ps held code 8 and 169.27 to 169.28 cycles at every corner against the
+20 ps of the clean-clone run at 8bfb3f8 (doc/records/step-check-calibration.md).
+`make step-check` of the ripple, kick and band benches ran on the earlier
+line with device bypass on and is to be repeated.
+
+`make temperature-drift` (doc/records/temperature-drift.md, schematic, tt
 process, 1.8 V, commit 2d231a9, the same circuit as 8bfb3f8) calibrated to
 code 9 at -40 C with Vsw 21.29 mV and read 18.55 mV at 105 C with that code,
 and calibrated to code 8 at 105 C with Vsw 20.52 mV and read 25.59 mV at -40

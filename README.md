@@ -45,7 +45,9 @@ Figures are from `signoff run signoff/oradet.toml` on the schematic
 (transistors with estimated wire loads), run by `.ci/run` in a clean clone on
 2026-12-25 at commit 8bfb3f8. That run took 107 minutes on eight cores and
 failed only on the step-resistor fault, whose patch no longer applied to the
-merged step; the patch is rebased since (see below). The binding limits are
+merged step. With the patch rebased, the clean-clone run at 9dbc5a3 (the
+same circuits and benches) passed in 93 minutes on eight cores with the same
+figures, both configurations ending SIGNOFF OPEN on the pending items alone. The binding limits are
 the specification's; the other rows are the project's own. Rows that miss
 are listed in `signoff/pending` with their reasons. The drawn core is checked
 in its own configuration (below) but is not yet what these benches simulate,

@@ -31,18 +31,21 @@ def main(folder):
         corner, seed = re.fullmatch(r"(.+)_sample_([0-9]+)", run.name).groups()
         table.setdefault(corner, {})[int(seed)] = read_figures(run / "run.log")
 
+    differences = {corner: {seed: values[FIGURES[0]] - values[FIGURES[1]]
+                            for seed, values in seeds.items()}
+                   for corner, seeds in table.items()}
+
     print("| corner | seed | rising (mV) | falling (mV) | rising - falling (mV) |")
     print("|---|---|---|---|---|")
     for corner in sorted(table):
         for seed in sorted(table[corner]):
             rise, fall = (table[corner][seed][name] for name in FIGURES)
-            print(f"| {corner} | {seed} | {rise:.2f} | {fall:.2f} | {rise - fall:.2f} |")
+            print(f"| {corner} | {seed} | {rise:.2f} | {fall:.2f} | {differences[corner][seed]:.2f} |")
     print()
-    for corner in sorted(table):
-        seeds = table[corner]
-        worst = max(seeds, key=lambda s: abs(seeds[s][FIGURES[0]] - seeds[s][FIGURES[1]]))
-        difference = seeds[worst][FIGURES[0]] - seeds[worst][FIGURES[1]]
-        print(f"Largest rise-to-fall difference at {corner}: seed {worst}, {difference:.2f} mV "
+    for corner in sorted(differences):
+        seeds = differences[corner]
+        worst = max(seeds, key=lambda seed: abs(seeds[seed]))
+        print(f"Largest rise-to-fall difference at {corner}: seed {worst}, {seeds[worst]:.2f} mV "
               f"over {len(seeds)} seeds.")
     return 0
 

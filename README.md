@@ -87,7 +87,7 @@ the schematic.
 The trip and offset benches run at a 10 ps step limit. Halving it held
 every code and moved Vsw and the offsets by at most 0.035 mV (signoff sim
 of the merged circuit, `doc/failures.md`). On this line the calibration bench
-at 10 ps held code 8 and 169.27 to 169.28 cycles at every corner against the
+(schematic) at 10 ps held code 8 and 169.27 to 169.28 cycles at every corner against the
 20 ps of the clean-clone run at 8bfb3f8 (doc/records/step-check-calibration.md).
 `make step-check` of the ripple, kick and band benches ran on the earlier
 line with device bypass on and is to be repeated.

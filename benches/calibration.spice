@@ -9,17 +9,22 @@
 .param tmax = 20p
 .csparam tmax = {tmax}
 
-* quiet supply with the DC load of the package
-Vs vsrc 0 pwl(0 0 5n {vdd})
+* quiet supply, settled from time zero
+Vs vsrc 0 {vdd}
 Vref vdd_ref 0 {vdd}
 Vclk clk_src 0 pulse(0 {vdd} 2n 50p 50p {tper/2-50p} {tper})
-* reset release 95 ns after the supply ramp, once the package ring has died out
-Vrst rst_src 0 pwl(0 0 100n 0 100.05n {vdd})
+* release reset after six clock cycles
+Vrst rst_src 0 pwl(0 0 9.6774n 0 9.7274n {vdd})
 Vden den_src 0 {vdd}
 Vsen sen_src 0 {vdd}
 Vslp slp_src 0 0
 
 X1 vsrc VDD VDDV VSSV clk_src rst_src den_src sen_src slp_src decision damp done oradet_system
+
+* start the MSB section of C_CDL empty
+* It is out at reset behind two off pfets, so a power-up leaves it at 0 V
+* while the operating point would charge it to the filter node.
+.ic v(x1.xana.xcap.cs3)=0
 
 * KLU takes about 15% less time than the default solver here, with the same
 * iterations. The core-alone benches keep the default solver, because there
@@ -33,7 +38,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(x1.rst_n) v(done) v(decision) v(x1.trim0) v(x1.trim1) v(x1.trim2) v(x1.trim3) @r.x1.xana.rwsns[i] v(vdd_ref)
-tran 10p 700n 0 $&tmax
+tran 10p 609.6774n 0 $&tmax
 let rst_n = v(x1.rst_n)
 let done = v(done)
 let decision = v(decision)

@@ -9,19 +9,24 @@
 .param tmax = 20p
 .csparam tmax = {tmax}
 
-Vs vsrc 0 pwl(0 0 5n {vdd})
+Vs vsrc 0 {vdd}
 Vref vdd_ref 0 {vdd}
 Vclk clk_src 0 pulse(0 {vdd} 2n 50p 50p {tper/2-50p} {tper})
-* reset release 95 ns after the supply ramp, once the package ring has died out
-Vrst rst_src 0 pwl(0 0 100n 0 100.05n {vdd})
+* release reset after six clock cycles
+Vrst rst_src 0 pwl(0 0 9.6774n 0 9.7274n {vdd})
 Vden den_src 0 {vdd}
 Vsen sen_src 0 {vdd}
 Vslp slp_src 0 0
 
 X1 vsrc VDD VDDV VSSV clk_src rst_src den_src sen_src slp_src decision damp done oradet_system
 
+* start the MSB section of C_CDL empty
+* It is out at reset behind two off pfets, so a power-up leaves it at 0 V
+* while the operating point would charge it to the filter node.
+.ic v(x1.xana.xcap.cs3)=0
+
 * one forced DAMP pulse: a probe pfet overdrives the decision net for 2 ns
-Vkick kick_g 0 pwl(0 {vdd} 410.3226n {vdd} 410.3726n 0 412.3226n 0 412.3726n {vdd})
+Vkick kick_g 0 pwl(0 {vdd} 320n {vdd} 320.05n 0 322n 0 322.05n {vdd})
 XMk decision kick_g vdd_ref vdd_ref sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * KLU takes about 15% less time than the default solver here, with the same
@@ -35,21 +40,30 @@ XMk decision kick_g vdd_ref vdd_ref sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 a
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(VDDV) v(VSSV) v(decision) v(done) v(damp) v(vdd_ref) v(x1.release0)
-tran 10p 1010n 0 $&tmax
+save v(VDDV) v(VSSV) v(decision) v(done) v(damp) v(vdd_ref) v(x1.release0) v(x1.trim0) v(x1.trim1) v(x1.trim2) v(x1.trim3)
+tran 10p 919.6774n 0 $&tmax
+
+* read the calibrated code
+let trim_level = v(vdd_ref)[0]/2
+foreach b 0 1 2 3
+  let trim$b = -1
+  meas tran trim$b find v(x1.trim$b) at=281.6774n
+end
+let trim_code = (trim0 gt trim_level) + 2*(trim1 gt trim_level) + 4*(trim2 gt trim_level) + 8*(trim3 gt trim_level)
+print trim_code
 let vrail = v(VDDV) - v(VSSV)
 let decision = v(decision)
 wrdata kick.txt vrail decision
 meas tran t_done when v(done)=0.9 rise=1
-meas tran damp_on when v(damp)=0.9 rise=1 from=410.3226n
-meas tran damp_off when v(damp)=0.9 fall=1 from=412.3226n
-meas tran t_return when v(x1.release0)=0.9 rise=1 from=412.3226n
+meas tran damp_on when v(damp)=0.9 rise=1 from=320n
+meas tran damp_off when v(damp)=0.9 fall=1 from=322n
+meas tran t_return when v(x1.release0)=0.9 rise=1 from=322n
 let vddval = v(vdd_ref)[0]
 echo "vdd $&vddval" > marks.txt
-echo "quiet_from 390.3226e-9" >> marks.txt
-echo "quiet_to 409.3226e-9" >> marks.txt
-echo "kick 413.3226e-9" >> marks.txt
+echo "quiet_from 300e-9" >> marks.txt
+echo "quiet_to 319e-9" >> marks.txt
+echo "kick 323e-9" >> marks.txt
 echo "return_from $&t_return" >> marks.txt
-echo "to 1010e-9" >> marks.txt
+echo "to 919.6774e-9" >> marks.txt
 .endc
 .end

@@ -9,15 +9,15 @@
 .param tmax = 20p
 .csparam tmax = {tmax}
 .param phase = 0
-.param tb = {390.3226n + phase*tper/8}
+.param tb = {300n + phase*tper/8}
 .csparam phase = {phase}
 
-Vs vsrc 0 pwl(0 0 5n {vdd})
+Vs vsrc 0 {vdd}
 Vref vdd_ref 0 {vdd}
 Vtb tb_ref 0 {tb}
 Vclk clk_src 0 pulse(0 {vdd} 2n 50p 50p {tper/2-50p} {tper})
-* reset release 95 ns after the supply ramp, once the package ring has died out
-Vrst rst_src 0 pwl(0 0 100n 0 100.05n {vdd})
+* release reset after six clock cycles
+Vrst rst_src 0 pwl(0 0 9.6774n 0 9.7274n {vdd})
 Vsen sen_src 0 {vdd}
 Vden den_src 0 {vdd}
 Vslp slp_src 0 0
@@ -27,6 +27,11 @@ Vslp slp_src 0 0
 Bexc VDDV VSSV I = (time > tb ? 10m*sin(2*pi*155e6*(time-tb)) : 0)
 
 X1 vsrc VDD VDDV VSSV clk_src rst_src den_src sen_src slp_src decision damp done oradet_system
+
+* start the MSB section of C_CDL empty
+* It is out at reset behind two off pfets, so a power-up leaves it at 0 V
+* while the operating point would charge it to the filter node.
+.ic v(x1.xana.xcap.cs3)=0
 
 * KLU takes about 15% less time than the default solver here, with the same
 * iterations. The core-alone benches keep the default solver, because there
@@ -39,8 +44,17 @@ X1 vsrc VDD VDDV VSSV clk_src rst_src den_src sen_src slp_src decision damp done
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(VDDV) v(VSSV) v(done) v(vdd_ref) v(tb_ref) v(x1.xana.hg0) v(x1.xana.hg1) v(x1.xana.hg2) v(x1.xana.hg3) v(x1.xana.hg4) v(x1.xana.hg5) v(x1.xana.hg6) v(x1.xana.fg0) v(x1.xana.fg1) v(x1.xana.fg2) v(x1.xana.fg3) v(x1.xana.fg4) v(x1.xana.fg5) v(x1.xana.fg6)
-tran 10p 425.3226n 0 $&tmax
+save v(VDDV) v(VSSV) v(done) v(vdd_ref) v(tb_ref) v(x1.xana.hg0) v(x1.xana.hg1) v(x1.xana.hg2) v(x1.xana.hg3) v(x1.xana.hg4) v(x1.xana.hg5) v(x1.xana.hg6) v(x1.xana.fg0) v(x1.xana.fg1) v(x1.xana.fg2) v(x1.xana.fg3) v(x1.xana.fg4) v(x1.xana.fg5) v(x1.xana.fg6) v(x1.trim0) v(x1.trim1) v(x1.trim2) v(x1.trim3)
+tran 10p 335n 0 $&tmax
+
+* read the calibrated code
+let trim_level = v(vdd_ref)[0]/2
+foreach b 0 1 2 3
+  let trim$b = -1
+  meas tran trim$b find v(x1.trim$b) at=281.6774n
+end
+let trim_code = (trim0 gt trim_level) + 2*(trim1 gt trim_level) + 4*(trim2 gt trim_level) + 8*(trim3 gt trim_level)
+print trim_code
 let vrail = v(VDDV) - v(VSSV)
 let hg0 = v(x1.xana.hg0)
 let hg1 = v(x1.xana.hg1)

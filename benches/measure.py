@@ -102,6 +102,23 @@ def read_table(folder, name, columns):
     return Table(path, time, {column: data[:, names.index(column)] for column in columns})
 
 
+def operating_point(folder):
+    # Refuse a start from a transient op, which leaves latches metastable
+    path = os.path.join(folder, "run.log")
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        fail(f"cannot read {path}: {error.strerror}")
+    for line in text.splitlines():
+        if "Transient op started" in line or "Transient op failed" in line:
+            fail(f"{path}: the operating point failed, and ngspice fell back to '{line.strip()}'")
+    if "Initial Transient Solution" not in text:
+        fail(f"{path}: no operating point before the transient")
+    method = "gmin stepping" if "gmin stepping completed" in text else "Newton iteration"
+    progress(f"{path}: operating point found by {method}")
+
+
 def read_marks(folder):
     path = os.path.join(folder, "marks.txt")
     marks = {}
@@ -370,10 +387,13 @@ BENCHES = {
     "kick": kick,
 }
 
+# Decks that print their own figures still get their start checked
+COMMANDS = ["start", *BENCHES]
+
 
 def main(arguments):
-    if len(arguments) not in (1, 2) or arguments[0] not in BENCHES:
-        print(f"usage: measure.py {{{'|'.join(BENCHES)}}} [DIR]", file=sys.stderr)
+    if len(arguments) not in (1, 2) or arguments[0] not in COMMANDS:
+        print(f"usage: measure.py {{{'|'.join(COMMANDS)}}} [DIR]", file=sys.stderr)
         return 2
     bench = arguments[0]
     folder = arguments[1] if len(arguments) == 2 else os.environ.get("SIGNOFF_DIR", ".")
@@ -382,7 +402,8 @@ def main(arguments):
         if not os.path.isdir(folder):
             fail(f"no folder {folder}")
         progress(f"{bench} in {folder}")
-        figures = BENCHES[bench](folder, read_marks(folder))
+        operating_point(folder)
+        figures = BENCHES[bench](folder, read_marks(folder)) if bench in BENCHES else {}
     except MeasureError as error:
         print(f"measure: error: {error}", file=sys.stderr)
         return 1

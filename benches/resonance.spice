@@ -13,8 +13,8 @@
 .param tmax = 20p
 .csparam tmax = {tmax}
 .param case = 0
-.param tf = 376n
-.param ta = {390.3226n + 75*tper + case*tper/4}
+.param tf = 285.6774n
+.param ta = {300n + 75*tper + case*tper/4}
 .param tend = {ta + 220n}
 .csparam case = {case}
 .csparam ta = {ta}
@@ -22,12 +22,12 @@
 .csparam tend = {tend}
 
 * supply, clock and pins
-Vs vsrc 0 pwl(0 0 5n {vdd})
+Vs vsrc 0 {vdd}
 Vref vdd_ref 0 {vdd}
 Vclk clk_src 0 pulse(0 {vdd} 2n 50p 50p {tper/2-50p} {tper})
-* reset release 95 ns after the supply ramp, once the package ring has died out
-Vrst rst_src 0 pwl(0 0 100n 0 100.05n {vdd})
-Vden den_src 0 pwl(0 0 496n 0 496.05n {vdd})
+* release reset after six clock cycles
+Vrst rst_src 0 pwl(0 0 9.6774n 0 9.7274n {vdd})
+Vden den_src 0 pwl(0 0 405.6774n 0 405.7274n {vdd})
 Vsen sen_src 0 {vdd}
 Vslp slp_src 0 0
 
@@ -36,6 +36,11 @@ Bexc VDDV VSSV I = ((time > tf && time < tf+80n) ? 10m*sin(2*pi*155e6*(time-tf))
 + + ((time > ta && time < ta+80n) ? 10m*sin(2*pi*155e6*(time-ta)) : 0)
 
 X1 vsrc VDD VDDV VSSV clk_src rst_src den_src sen_src slp_src decision damp done oradet_system
+
+* start the MSB section of C_CDL empty
+* It is out at reset behind two off pfets, so a power-up leaves it at 0 V
+* while the operating point would charge it to the filter node.
+.ic v(x1.xana.xcap.cs3)=0
 
 * KLU takes about 15% less time than the default solver here, with the same
 * iterations. The core-alone benches keep the default solver, because there
@@ -50,13 +55,18 @@ set wr_singlescale
 set wr_vecnames
 save v(VDDV) v(VSSV) v(decision) v(done) v(damp) v(vdd_ref) v(x1.trim0) v(x1.trim1) v(x1.trim2) v(x1.trim3)
 tran 10p $&tend 0 $&tmax
+
+* read the calibrated code
+let trim_level = v(vdd_ref)[0]/2
+foreach b 0 1 2 3
+  let trim$b = -1
+  meas tran trim$b find v(x1.trim$b) at=281.6774n
+end
+let trim_code = (trim0 gt trim_level) + 2*(trim1 gt trim_level) + 4*(trim2 gt trim_level) + 8*(trim3 gt trim_level)
+print trim_code
 let vrail = v(VDDV) - v(VSSV)
 let decision = v(decision)
 meas tran t_done when v(done)=0.9 rise=1
-meas tran trim0 find v(x1.trim0) at=372n
-meas tran trim1 find v(x1.trim1) at=372n
-meas tran trim2 find v(x1.trim2) at=372n
-meas tran trim3 find v(x1.trim3) at=372n
 let vddval = v(vdd_ref)[0]
 let fstop = tf + 80e-9
 let astop = ta + 80e-9

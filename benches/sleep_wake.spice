@@ -11,12 +11,12 @@
 .param tper = {1/620e6}
 .param tmax = 20p
 .csparam tmax = {tmax}
-.param tref = 100n
-.param trst = 160n
-.param tsleep = 440n
-.param twake = 540n
-.param tburst = 1170n
-.param tend = 1225n
+.param tref = 9.6774n
+.param trst = 69.6774n
+.param tsleep = 349.6774n
+.param twake = 449.6774n
+.param tburst = 1079.6774n
+.param tend = 1134.6774n
 .csparam tref = {tref}
 .csparam tsleep = {tsleep}
 .csparam twake = {twake}
@@ -24,7 +24,7 @@
 .csparam tend = {tend}
 
 * supply, clock and pins
-Vs vsrc 0 pwl(0 0 5n {vdd})
+Vs vsrc 0 {vdd}
 Vref vdd_ref 0 {vdd}
 Vclk clk_src 0 pulse(0 {vdd} 2n 50p 50p {tper/2-50p} {tper})
 Vrst rst_src 0 pwl(0 0 {trst} 0 {trst+50p} {vdd})
@@ -37,6 +37,11 @@ Bexc VDDV VSSV I = ((time > tref && time < tref+50n) ? 10m*sin(2*pi*155e6*(time-
 + + ((time > tburst && time < tburst+50n) ? 10m*sin(2*pi*155e6*(time-tburst)) : 0)
 
 X1 vsrc VDD VDDV VSSV clk_src rst_src den_src sen_src slp_src decision damp done oradet_system
+
+* start the MSB section of C_CDL empty
+* It is out at reset behind two off pfets, so a power-up leaves it at 0 V
+* while the operating point would charge it to the filter node.
+.ic v(x1.xana.xcap.cs3)=0
 
 * KLU takes about 15% less time than the default solver here, with the same
 * iterations. The core-alone benches keep the default solver, because there

@@ -8,17 +8,17 @@
 .param tper = {1/620e6}
 .param tmax = 20p
 .csparam tmax = {tmax}
-.param tstep = 390n
+.param tstep = 299.6774n
 .csparam tstep = {tstep}
-.param tend = 1090n
+.param tend = 999.6774n
 .csparam tend = {tend}
 
 * supply, clock and pins
-Vs vsrc 0 pwl(0 0 5n {vdd})
+Vs vsrc 0 {vdd}
 Vref vdd_ref 0 {vdd}
 Vclk clk_src 0 pulse(0 {vdd} 2n 50p 50p {tper/2-50p} {tper})
-* reset release 95 ns after the supply ramp, once the package ring has died out
-Vrst rst_src 0 pwl(0 0 100n 0 100.05n {vdd})
+* release reset after six clock cycles
+Vrst rst_src 0 pwl(0 0 9.6774n 0 9.7274n {vdd})
 Vden den_src 0 {vdd}
 Vsen sen_src 0 {vdd}
 Vslp slp_src 0 0
@@ -27,6 +27,11 @@ Vslp slp_src 0 0
 Istep VDDV VSSV pwl(0 0 {tstep} 0 {tstep+100p} 40m)
 
 X1 vsrc VDD VDDV VSSV clk_src rst_src den_src sen_src slp_src decision damp done oradet_system
+
+* start the MSB section of C_CDL empty
+* It is out at reset behind two off pfets, so a power-up leaves it at 0 V
+* while the operating point would charge it to the filter node.
+.ic v(x1.xana.xcap.cs3)=0
 
 * KLU takes about 15% less time than the default solver here, with the same
 * iterations. The core-alone benches keep the default solver, because there
@@ -37,11 +42,20 @@ X1 vsrc VDD VDDV VSSV clk_src rst_src den_src sen_src slp_src decision damp done
 
 .control
 set num_threads=1
-save v(VDDV) v(VSSV) v(decision) v(damp) v(done) v(vdd_ref) v(x1.release0) v(x1.arm)
+save v(VDDV) v(VSSV) v(decision) v(damp) v(done) v(vdd_ref) v(x1.release0) v(x1.arm) v(x1.trim0) v(x1.trim1) v(x1.trim2) v(x1.trim3)
 + v(x1.xana.vvdl) v(x1.xana.vcdl)
 + v(x1.xana.hg0) v(x1.xana.hg1) v(x1.xana.hg2) v(x1.xana.hg3) v(x1.xana.hg4) v(x1.xana.hg5) v(x1.xana.hg6)
 + v(x1.xana.fg0) v(x1.xana.fg1) v(x1.xana.fg2) v(x1.xana.fg3) v(x1.xana.fg4) v(x1.xana.fg5) v(x1.xana.fg6)
 tran 10p $&tend 0 $&tmax
+
+* read the calibrated code
+let trim_level = v(vdd_ref)[0]/2
+foreach b 0 1 2 3
+  let trim$b = -1
+  meas tran trim$b find v(x1.trim$b) at=281.6774n
+end
+let trim_code = (trim0 gt trim_level) + 2*(trim1 gt trim_level) + 4*(trim2 gt trim_level) + 8*(trim3 gt trim_level)
+print trim_code
 
 * Every measure starts at -999 and counts as failed if it stays there,
 * because a failed meas keeps its old value.

@@ -250,10 +250,21 @@ def kick(folder, returns=52 * NS):
                          "kick": 50 * NS, "return_from": returns, "to": 150 * NS})
 
 
+OPERATING_POINT = ["Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed",
+                   "", "Initial Transient Solution", "--------------------------"]
+FALLBACK = ["Warning: Dynamic gmin stepping failed", "Note: Starting true gmin stepping",
+            "Warning: True gmin stepping failed", "Note: Starting source stepping",
+            "Warning: source stepping failed", "Note: Transient op started",
+            "Note: Transient op finished successfully",
+            "", "Initial Transient Solution", "--------------------------"]
+
+
 def make(root):
-    def case(name):
+    def case(name, log=OPERATING_POINT):
         folder = os.path.join(root, name)
         print(f"make_cases: writing {folder}", file=sys.stderr)
+        if log is not None:
+            write_lines(folder, "run.log", log)
         return folder
 
     # Cases with known answers
@@ -301,6 +312,9 @@ def make(root):
     latency(case("latency_extra_phase"), 1.62,
             [(2.5, "hg4", {}), (3.1, "fg5", {}), (2.8, "hg6", {})], phases=2)
     latency(case("latency_no_crossing"), 1.62, [(2.5, "hg4", {})], amplitude=15 * MV)
+    kick(case("bad_op_fallback", log=FALLBACK))
+    kick(case("bad_no_log", log=None))
+    kick(case("bad_no_transient", log=OPERATING_POINT[:2]))
 
 
 if __name__ == "__main__":

@@ -63,6 +63,9 @@ BROKEN = [
     ("latency_missing_phase", "latency", "for 3 phases"),
     ("latency_extra_phase", "latency", "for 2 phases"),
     ("latency_no_crossing", "latency", "vrail does not rise"),
+    ("bad_op_fallback", "kick", "the operating point failed"),
+    ("bad_no_log", "kick", "cannot read"),
+    ("bad_no_transient", "kick", "no operating point before the transient"),
 ]
 
 
@@ -146,6 +149,19 @@ def test_folder_defaults_to_working_directory():
     assert figures(result.stdout)["pulses_after_kick"] == 1
 
 
+def test_start_alone_prints_nothing():
+    result = run("start", str(CASES / "kick"))
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == ""
+    assert "operating point found by gmin stepping" in result.stderr
+
+
+def test_start_alone_fails_on_fallback():
+    result = run("start", str(CASES / "bad_op_fallback"))
+    assert result.returncode != 0
+    assert "Transient op started" in result.stderr
+
+
 def test_unknown_bench_fails():
     result = run("nonesuch", str(CASES / "kick"))
     assert result.returncode != 0
@@ -191,6 +207,7 @@ def test_latency_single_record(tmp_path):
             rows.append(" ".join([repr(float(values[0]) + k * shift)] + values[1:]))
         for suffix in ("quiet_from", "quiet_to", "burst"):
             marks[f"{k}_{suffix}"] += k * shift
+    (tmp_path / "run.log").write_text((source / "run.log").read_text())
     (tmp_path / "latency.txt").write_text("\n".join([names] + rows) + "\n")
     (tmp_path / "marks.txt").write_text("".join(f"{name} {value!r}\n" for name, value in marks.items()))
     result = run("latency", str(tmp_path))

@@ -177,10 +177,21 @@ extracted core at ss_cold). This is pending.
 
 ## Operation
 
-Power the supply up and keep reset low until the package ring has died out.
-The benches release reset 95 ns after a 5 ns supply ramp. A 5 ns ramp rings
-the 2 nH package against the decap by a few hundred millivolts, and a search
-that starts on that ring reads it as an overshoot (see `doc/failures.md`).
+Power the supply up and keep reset low until the supply has settled. A
+supply that ramps over microseconds leaves the filters settled at reset
+release. A ramp of a few nanoseconds rings the 2 nH package against the decap
+by a few hundred millivolts, and a search that starts on that ring reads it
+as an overshoot, so after such a ramp keep reset low for at least 100 ns
+(`doc/failures.md`, package ring at power-up).
+
+The benches start as the circuit starts in use. The supply is at its DC
+value from time zero and ngspice finds the operating point, with the MSB
+section of C_CDL at 0 V, the value that a power-up leaves behind its two off
+pfets (an `.ic` on the operating point, not `uic`). Reset is released after
+six clock cycles (9.68 ns). Every
+bench that starts this way checks its ngspice log and fails when the
+operating point fell back to a transient start. Sleep and wake still
+collapse the rail within the run.
 
 After reset release, `oradet_ctrl` holds every segment on and runs a binary
 search on the 4-bit R_CDL trim, 40 cycles a step, with the step bypassed. For

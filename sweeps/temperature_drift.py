@@ -48,7 +48,7 @@ def main(folder, record):
         # Pin that code and read Vsw at the other end
         text = simulate(CORE_CONFIG, "offset", f"{folder}/read_{read}",
                         [f"temp={read}", f"code={code}", "step=1"], "--schematic")
-        vsw_here = min(figure(text, "offset_rise_mv"), figure(text, "offset_fall_mv"))
+        vsw_here = min(figure(text, "vsw_rise_mv"), figure(text, "vsw_fall_mv"))
         rows.append((calibrate, code, vsw_there, read, vsw_here))
         print(f"drift: code {code} from {calibrate} C, Vsw {vsw_there:.2f} mV there, "
               f"{vsw_here:.2f} mV at {read} C", file=sys.stderr)

@@ -98,8 +98,9 @@ def plot(points, netlists, run, output):
                    fontsize=8)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=6, ncol=3, loc="upper left")
-    figure.text(0.99, 0.01, "open triangle: not set by the end of the ramp", fontsize=6,
-                ha="right", va="bottom", color="0.3")
+    figure.text(0.99, 0.01, "155 MHz: worst of eight fixed phases, elsewhere the phase drifts; "
+                "open triangle: not set by the end of the ramp", fontsize=6, ha="right",
+                va="bottom", color="0.3")
     figure.tight_layout()
     figure.savefig(output)
 

@@ -409,3 +409,75 @@ These cases were seen in runs of the design while the corners were worked.
        whole-circuit benches, where KLU took the same iterations at tt, keep
        KLU for its speed.
      - band bench at every corner, parts 0 and 1.
+
+Review of the corners landing
+-----------------------------
+
+These cases were seen in a clean clone of 46e0288 run with an empty HOME
+(``.ci/run``, then scratch copies of its generated decks). G2, G3, G6 and G7
+belong to the drawn core in every bench and come in with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The sign-off's cost. ``.ci/run`` took 42 min 7 s on 8 cores and 305
+       minutes of CPU, its runs adding up to 322 minutes of one core, and
+       the drawn core costs 4.2 times the schematic core on the core-alone
+       decks, so the remaining content would not fit CI's time.
+     - blocker
+     - Every bench whose rows do not judge the power-up starts at the
+       operating point with the supply at its DC value, the MSB section of
+       C_CDL at its power-up value of 0 V as an ``.ic``, and reset released
+       after six clock cycles instead of a 5 ns ramp and a 95 ns wait; the
+       offset and band runs check their ngspice log for a failed operating
+       point. The step-resistor fault reads the step size at a pinned code
+       on the offset deck instead of rerunning the trip bench. The planted
+       and offset decks start at the operating point with reset held and
+       ramp over narrower ranges. The band bench leaves CI (G4). The 30
+       mismatch seeds run once a CI run, on the shortened offset deck, in
+       ``signoff/oradet.toml``, where the core is the schematic one and has
+       no layout key: mismatch belongs to the devices, and the systematic
+       offset of the extracted core is judged by the sampler issue's 12 mV
+       row. CI_FIGURES
+     - ``.ci/run`` prints the wall and CPU minutes of ``make test``;
+       ``run_time`` in ``signoff/pending`` while the 30-minute aim is
+       missed.
+   * - G4
+     - The row ``band_155mhz`` bounded the higher sampler's threshold at the
+       worst of eight phases at 155 MHz by 30 mV. Each sampler takes four
+       samples a period, so at the worst phase it sees at most 0.707 of the
+       amplitude: with Vsw at its 20 mV centre that alone is 28.3 mV, and
+       the lines and filters lose a further 12 to 35% at 155 MHz. The row
+       came from a wrong bound.
+     - serious
+     - The row and its pending line are removed. What it was meant to
+       guard, that the first 40 mV overshoot of a 155 MHz burst is caught at
+       every phase, is held by the latency row's eight phases on the whole
+       circuit at ss_cold, and by the model's full-period latency row with
+       one sampler raised by 12 mV (pending, ``latency_full_period``). The
+       band bench runs outside CI as ``make band`` at every corner, and its
+       record draws the threshold against frequency. At 205b7e8
+       (schematic, code 8 everywhere) it read 22.4 to 29.3 mV from 20 to
+       100 MHz, 28.8 to 40.0 mV at 155 MHz (worst of eight phases), and
+       26.0 to 41.3 mV at 300 MHz.
+     - rows ``latency_phases`` and ``latency_full_period``; ``make band``
+       (``doc/records/band.md``, ``doc/band_threshold.png``).
+   * - G5
+     - The step check of the ripple, kick and band benches ran only on the
+       earlier line with device bypass on.
+     - minor
+     - ``make step-check`` ran on the present line and start at 205b7e8
+       (schematic). At every corner the calibration, ripple and kick benches
+       at 20 and 10 ps, the trip and offset benches at 10 and 5 ps and the
+       band bench's 155 MHz parts at 10 and 5 ps held code 8, the
+       calibration held 169.27 to 169.28 cycles, and no figure moved by more
+       than 0.06 mV, 1.1 uA of sensor current or a pulse, so the
+       ``step_check`` pending line is removed.
+     - ``make step-check`` (``doc/records/step-check*.md``).

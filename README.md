@@ -74,7 +74,6 @@ the schematic.
 | wake_rail_rise, wake_trim_kept, wake_done_kept, wake_quiet | sleep_wake | at most 20 mV, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | met |
 | driver_off | driver.off_ns | at most 0.9 | 0.51 | 0.67 | 0.45 | met |
 | off_edge_charge, release_charge | driver.q_off_pc, q_on_pc (pC) | at most 4 | -0.09, 0.60 | -0.13, 0.81 | -0.29, 0.67 | met |
-| band_155mhz | band.higher_155mhz_mv, parts 0 and 1 (four phases each) | at most 30 | 35.3, 33.1 | 40.0, 38.4 | 33.0, 30.65 | missed, pending |
 | filter rows | filter.cdl_mhz_code0/8/15, vdl_mhz | 7 to 13 MHz, 420 to 780 MHz | 10.27, 9.36, 10.36, 578 | 8.37, 7.59, 8.41, 440 | 11.98, 10.84, 11.98, 737 | met |
 | offset spread | offset.offset_rise_mv, offset_fall_mv, 30 seeds | mean and 3 sigma within 26 mV | mean 7.16, 7.21, sigma 4.63, 4.19 | | | met |
 | damping_phase_b, loop_stability_phase_b | resonance.reduction_pct, pulses_after_stop, second phase | at least 20, at most 0 | 62.7, 0 | 58.0, 0 | 62.8, 0 | met |
@@ -84,13 +83,24 @@ the schematic.
 | logic_bench, logic_reset | logic | | | | | not built, pending |
 | flow_setup, flow_hold, flow_drc | flow | | | | | not built, pending |
 
-The trip and offset benches run at a 10 ps step limit. Halving it held
-every code and moved Vsw and the offsets by at most 0.035 mV (signoff sim
-of the merged circuit, `doc/failures.md`). On this line the calibration bench
-(schematic) at 10 ps held code 8 and 169.27 to 169.28 cycles at every corner against the
-20 ps of the clean-clone run at 8bfb3f8 (doc/records/step-check-calibration.md).
-`make step-check` of the ripple, kick and band benches ran on the earlier
-line with device bypass on and is to be repeated.
+`make step-check` (doc/records/step-check.md, step-check-trip.md,
+step-check-offset.md and step-check-band.md, schematic, commit 205b7e8 with
+the operating-point start) ran the calibration, ripple and kick benches at
+20 and 10 ps and the trip, offset and band benches at 10 and 5 ps, at tt,
+ss_cold and ff_hot. Every run calibrated to code 8, `done` came 169.27 to
+169.28 cycles after reset release, no pulse count changed, and no threshold,
+step or rebound moved by more than 0.06 mV (the sensor current by at most
+1.1 uA). The records' headers read 205b7e8-dirty because the target rewrote
+its own tracked record before it read the commit; the Makefile now reads the
+commit when make starts.
+
+`make band` (doc/records/band.md and `doc/band_threshold.png`, schematic,
+commit 205b7e8) ran the band bench outside CI at every corner, code 8
+everywhere. The two samplers' thresholds for a slowly growing rail sine
+read 22.4 to 29.3 mV from 20 to 100 MHz, 28.8 to 40.0 mV at 155 MHz (worst
+of eight phases, where four samples a period see at most 0.707 of the
+amplitude), 26.0 to 41.3 mV at 300 MHz and 39.2 to 107.3 mV at 600 MHz,
+across tt, ss_cold and ff_hot. There is no band row (design review, G4).
 
 `make temperature-drift` (doc/records/temperature-drift.md, schematic, tt
 process, 1.8 V, commit 2d231a9, the same circuit as 8bfb3f8) calibrated to
@@ -238,7 +248,7 @@ records in `tests/cases/` (written by `tests/make_cases.py`).
 | calibration | quiet supply, reset to `done`, then 200 cycles |
 | trip | core alone, started as the whole circuit: calibration by the logic, a slow ramp of `vin_vdl` through each sampler's threshold, then reset and a ramp through the pre-trim offset at mid code |
 | offset | core alone at mid code with the step bypassed: each sampler's pre-trim offset (30 seeds at tt) |
-| band | core alone, calibrated by the logic: amplitude of a slowly growing 155 MHz sine that sets each sampler, eight phases over the clock period in four runs, and 600 MHz |
+| band | outside CI (`make band`, `sweeps/band.toml`): core alone, calibrated by the logic, the amplitude of a slowly growing sine that sets each sampler, against frequency at every corner |
 | filter | core alone, AC: CDL corner at codes 0, 8 and 15, VDL corner with the step in and bypassed |
 | planted | core alone: a 25 mV source behind the VDL input must read as a -25 mV offset |
 | latency | ss_cold: calibration, then the burst at one of eight phases an eighth of a clock period apart, one run a phase |
@@ -273,6 +283,7 @@ in `signoff/pending`.
 | `make ctrl-bench` | the Icarus bench of the control logic |
 | `make layout` | the sensor core's layout into `build/layout/` (`make layout-png` redraws its picture) |
 | `make step-check` | the deciding benches at half their step limit, recorded in `doc/records/` |
+| `make band` | the band bench at every corner, recorded, and the plot `doc/band_threshold.png` |
 | `make mismatch-corners` | the offset bench's 30 seeds at ss_cold and ff_hot, recorded |
 | `make crossings` | the shortest block benches at the crossings of the ranges (`sweeps/crossings.toml`), recorded |
 | `make temperature-drift` | calibration at one end of the temperature range and Vsw at the other, recorded |

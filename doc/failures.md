@@ -739,7 +739,10 @@ ss_cold, where review case C3 found the slope toward a trip lower at 155 MHz
 than for a slow ramp. The row can only be met with Vsw below its 20 mV centre
 (a shorter R_step, within the vsw row's -8 mV, with the ripple and kick rows
 run again) or with a response at 155 MHz that is flat within 6% at every
-corner. Neither has been tried, and the row stays pending.
+corner. Neither was tried. The row came from a wrong bound, and it was
+removed (design review, case G4): the latency row's eight phases at ss_cold
+hold what it was meant to guard, and the band bench now runs outside CI as
+`make band`.
 
 ## Fault patch left on the old step
 

@@ -20,10 +20,8 @@ Vslp slp_src 0 0
 
 X1 vsrc VDD VDDV VSSV clk_src rst_src den_src sen_src slp_src decision damp done oradet_system
 
-* start the MSB section of C_CDL empty
-* It is out at reset behind two off pfets, so a power-up leaves it at 0 V
-* while the operating point would charge it to the filter node.
-.ic v(x1.xana.xcap.cs3)=0
+* start from the state that a power-up leaves
+.include $ROOT/benches/power_up.spice
 
 * one forced DAMP pulse: a probe pfet overdrives the decision net for 2 ns
 Vkick kick_g 0 pwl(0 {vdd} 320n {vdd} 320.05n 0 322n 0 322.05n {vdd})

@@ -37,10 +37,8 @@ Bexc VDDV VSSV I = ((time > tf && time < tf+80n) ? 10m*sin(2*pi*155e6*(time-tf))
 
 X1 vsrc VDD VDDV VSSV clk_src rst_src den_src sen_src slp_src decision damp done oradet_system
 
-* start the MSB section of C_CDL empty
-* It is out at reset behind two off pfets, so a power-up leaves it at 0 V
-* while the operating point would charge it to the filter node.
-.ic v(x1.xana.xcap.cs3)=0
+* start from the state that a power-up leaves
+.include $ROOT/benches/power_up.spice
 
 * KLU takes about 15% less time than the default solver here, with the same
 * iterations. The core-alone benches keep the default solver, because there

@@ -195,9 +195,11 @@ as an overshoot, so after such a ramp keep reset low for at least 100 ns
 (`doc/failures.md`, package ring at power-up).
 
 The benches start as the circuit starts in use. The supply is at its DC
-value from time zero and ngspice finds the operating point, with the MSB
-section of C_CDL at 0 V, the value that a power-up leaves behind its two off
-pfets (an `.ic` on the operating point, not `uic`). Reset is released after
+value from time zero and ngspice finds the operating point from the state
+that a power-up leaves (`benches/power_up.spice`, an `.ic` on the operating
+point, not `uic`): the MSB section of C_CDL at 0 V behind its two off pfets,
+and every hold latch clear with its segment fully on, because reset holds the
+release lines high through a power-up. Reset is released after
 six clock cycles (9.68 ns). Every
 bench that starts this way checks its ngspice log and fails when the
 operating point fell back to a transient start. Sleep and wake still

@@ -765,3 +765,24 @@ what differs is the systematic offset, 11.6 mV at ss_cold against 7.2 mV at
 tt on the same bench and seeds. Its cause is not traced: the matched clock
 split tried above did not narrow the gap between tt and ss_cold on the
 schematic (6.7 against 5.3 mV at mid code, seed-free runs). Not mended yet.
+
+## Hold latches found set at the operating point
+
+The clean-clone run at f5106ea, the first with every whole-circuit bench
+started at the operating point, read the sleep and wake bench's damping at
+51.8, 30.2 and 62.2% at tt, ss_cold and ff_hot, against 60.0, 46.5 and 60.6%
+with the ramped start at 8bfb3f8. The row held, but its reference had moved.
+That run's generated deck at ss_cold (code 8), rerun outside signoff with two
+more vectors saved, read the reference burst at 163.5 mV p-p from the
+operating point and 212.8 mV with the earlier 5 ns ramp and 100 ns wait, and
+the burst after wake at 118.1 and 118.2 mV. At the operating point the
+logic's outputs are still low, so the release lines are low and each hold
+latch may take either state: ngspice found them set, `damp` high, and when
+reset drove the release lines high 3 ns later the segments ramped on for
+some 200 ns, so the reference burst at 9.7 ns met a partly open array that
+damped it. A real power-up holds the release lines high throughout, so every
+latch is clear and every segment fully on at reset release. The hold latches
+are now cleared by an `.ic` of the operating point, beside the MSB section
+of C_CDL, in `benches/power_up.spice`, which every whole-circuit bench
+includes. The same bench at ss_cold (signoff sim) then read the reference at
+222.8 mV, the burst after wake at 114.0 mV and the damping at 48.8%.

@@ -347,8 +347,11 @@ entered here with what was done.
        precharge samples the ring when it opens.
      - minor
      - The start-up precharge lasts 16 cycles, so the ring has decayed for
-       about 36 ns when it opens. Reset release is at 100 ns in every
-       whole-circuit bench, after the ring has died out.
+       about 36 ns when it opens. Reset release was at 100 ns in every
+       whole-circuit bench, after the ring had died out; since G1 the
+       benches start at the operating point with no supply ramp, and the
+       README's operation section asks for reset to be held 100 ns after a
+       ramp of a few nanoseconds.
      - trip and calibration codes at every corner.
    * - D10
      - Exactly equal codes in two benches are fragile near a code boundary.
@@ -434,9 +437,10 @@ belong to the drawn core in every bench and come in with it.
      - blocker
      - Every bench whose rows do not judge the power-up starts at the
        operating point with the supply at its DC value, the MSB section of
-       C_CDL at its power-up value of 0 V as an ``.ic``, and reset released
-       after six clock cycles instead of a 5 ns ramp and a 95 ns wait; the
-       offset and band runs check their ngspice log for a failed operating
+       C_CDL at its power-up value of 0 V and every hold latch clear as an
+       ``.ic`` (``benches/power_up.spice``), and reset released
+       after six clock cycles instead of a 5 ns ramp and a 95 ns wait; every
+       run that starts so checks its ngspice log for a failed operating
        point. The step-resistor fault reads the step size at a pinned code
        on the offset deck instead of rerunning the trip bench. The planted
        and offset decks start at the operating point with reset held and
@@ -445,10 +449,14 @@ belong to the drawn core in every bench and come in with it.
        ``signoff/oradet.toml``, where the core is the schematic one and has
        no layout key: mismatch belongs to the devices, and the systematic
        offset of the extracted core is judged by the sampler issue's 12 mV
-       row. CI_FIGURES
-     - ``.ci/run`` prints the wall and CPU minutes of ``make test``;
-       ``run_time`` in ``signoff/pending`` while the 30-minute aim is
-       missed.
+       row. The clean-clone run at b01838a took 25.4 minutes on 8 cores and
+       193.7 minutes of CPU, its longest run 9.9 minutes (sleep and wake),
+       with every row that was met still met at every corner and every
+       calibrating bench on code 8 with ``done`` 169.27 to 169.28 cycles after
+       reset release, as with the ramped start.
+     - ``.ci/run`` prints the wall and CPU minutes of ``make test``; a
+       ``run_time`` line in ``signoff/pending`` whenever the 30-minute aim
+       is missed (met at b01838a, so there is none).
    * - G4
      - The row ``band_155mhz`` bounded the higher sampler's threshold at the
        worst of eight phases at 155 MHz by 30 mV. Each sampler takes four
@@ -477,7 +485,11 @@ belong to the drawn core in every bench and come in with it.
        (schematic). At every corner the calibration, ripple and kick benches
        at 20 and 10 ps, the trip and offset benches at 10 and 5 ps and the
        band bench's 155 MHz parts at 10 and 5 ps held code 8, the
-       calibration held 169.27 to 169.28 cycles, and no figure moved by more
-       than 0.06 mV, 1.1 uA of sensor current or a pulse, so the
-       ``step_check`` pending line is removed.
+       calibration held 169.27 to 169.28 cycles, no pulse count changed, and
+       no figure moved by more than 0.06 mV or 1.1 uA of sensor current, so
+       the ``step_check`` pending line is removed. The check ran before the
+       hold latches were given their power-up state (b01838a); the
+       clean-clone run at b01838a read the same codes and ``done`` cycles,
+       and its kick rebound and sensor current within 0.013 mV and 0.1 uA
+       of the check's 20 ps runs.
      - ``make step-check`` (``doc/records/step-check*.md``).

@@ -42,43 +42,53 @@ and falling-edge samplers.
 ## Results
 
 Figures are from `signoff run signoff/oradet.toml` on the schematic
-(transistors with estimated wire loads), run by `.ci/run` in a clean clone on
-2026-12-25 at commit 8bfb3f8. That run took 107 minutes on eight cores and
-failed only on the step-resistor fault, whose patch no longer applied to the
-merged step. With the patch rebased, the clean-clone run at 9dbc5a3 (the
-same circuits and benches) passed in 93 minutes on eight cores with the same
-figures, both configurations ending SIGNOFF OPEN on the pending items alone. The binding limits are
-the specification's; the other rows are the project's own. Rows that miss
-are listed in `signoff/pending` with their reasons. The drawn core is checked
-in its own configuration (below) but is not yet what these benches simulate,
-so the vsw and latency rows, which name the extracted sensor, are judged on
-the schematic.
+(transistors with estimated wire loads), run by `.ci/run` in a clean clone
+with an empty HOME on 2026-12-25 at commit b01838a, with nothing else running
+on the machine. `make test` took 25.4 minutes on eight cores and 193.7
+minutes of CPU time, and both configurations ended SIGNOFF OPEN on the
+pending items alone. The binding limits are the specification's; the other
+rows are the project's own. Rows that miss are listed in `signoff/pending`
+with their reasons. The drawn core is checked in its own configuration
+(below) but is not yet what these benches simulate, so the vsw and latency
+rows, which name the extracted sensor, are judged on the schematic.
+
+Every bench now starts at the operating point (Operation, below). Against
+the ramped start of the clean-clone run at 8bfb3f8, every calibrating bench
+landed on the same code, 8, with `done` 169.27 to 169.28 cycles after reset
+release, at every corner. The figures that moved by more than one step of
+their last printed digit are the sleep and wake bench's damping (60.0, 46.5
+and 60.6% at 8bfb3f8, whose reference burst came 100 ns after a 5 ns supply
+ramp; `doc/failures.md`, hold latches found set at the operating point), the
+wake dip at tt (19.0 mV), the planted offset at ff_hot (-24.81 mV) and the
+offset spread, whose deck was shortened (means 7.16 and 7.21 mV, sigmas 4.63
+and 4.19 mV). The step rows are new: the step-resistor fault now moves them
+instead of the trip bench's Vsw.
 
 | row | figure | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
 | damping, main_function_typical | resonance.reduction_pct (%) | at least 20 | 62.8 | 53.1 | 62.9 | met |
-| (reference) | resonance.pp_adaptive_mv / pp_forced_mv | | 93.0 / 249.7 | 106.1 / 226.2 | 95.8 / 258.3 | |
+| (reference) | resonance.pp_adaptive_mv / pp_forced_mv | | 93.0 / 249.7 | 106.2 / 226.2 | 95.8 / 258.3 | |
 | loop_stability | resonance.pulses_after_stop | at most 0 | 0 | 0 | 0 | met |
 | vsw | trip.vsw_error_mv | -8 to 8 | 2.21 | 0.99 | -0.33 | met on the schematic |
-| (per polarity) | trip.vsw_rise_mv / vsw_fall_mv | | 22.9 / 22.2 | 21.8 / 21.0 | 19.7 / 21.8 | |
-| offset_pre | trip.offset_pre_mv | reported | 6.9 | 11.6 | 2.8 | |
+| offset_pre | trip.offset_pre_mv | reported | 6.91 | 11.65 | 2.81 | |
+| step_size_rise, step_size_fall | offset.step_rise_mv, step_fall_mv at mid code (mV) | 12 to 22.5 | 18.27, 17.03 | 15.19, 15.17 | 18.59, 19.96 | met |
 | code_centred_trip | trip.trim_code | 6 to 9 | 8 | 8 | 8 | met |
 | code_centred_system | calibration.trim_code | 6 to 9 | 8 | 8 | 8 | met |
-| latency, latency_phases | latency.latency_ns, phases 0 to 7 | at most 4 (ss_cold) | | 2.21, 2.69, 2.48, 2.29, 2.17, 2.77, 2.56, 2.36 | | met on the schematic |
+| latency, latency_phases | latency.latency_ns, phases 0 to 7 | at most 4 (ss_cold) | | 2.21, 2.69, 2.48, 2.29, 2.17, 2.78, 2.56, 2.37 | | met on the schematic |
 | kick_quiet, kick_rebound | kick.pulses_after_kick, rebound_mv | 0, at most 8 mV | 0, 0.22 | 0, 0.05 | 0, 0.53 | met |
 | ripple | ripple.damp_pulses | at most 0 | 0 | 0 | 0 | met |
-| calibration | calibration.cal_cycles | at most 176 | 169.3 | 169.3 | 169.3 | met |
+| calibration | calibration.cal_cycles | at most 176 | 169.28 | 169.28 | 169.27 | met |
 | sensor_current | calibration.sensor_ma (mA) | at most 1.0 (tt) | 0.40 | 0.32 | 0.50 | met |
 | quiet_after_done | calibration.pulses_after_done | at most 0 | 0 | 0 | 0 | met |
-| wake_vdd_dip, wake_damping | sleep_wake.vdd_dip_mv, reduction_pct | at most 20 mV, at least 20% | 19.0, 60.0 | 15.8, 46.5 | 18.8, 60.6 | met |
+| wake_vdd_dip, wake_damping | sleep_wake.vdd_dip_mv, reduction_pct | at most 20 mV, at least 20% | 18.8, 61.7 | 15.9, 48.8 | 18.8, 62.2 | met |
 | wake_rail_rise, wake_trim_kept, wake_done_kept, wake_quiet | sleep_wake | at most 20 mV, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | met |
 | driver_off | driver.off_ns | at most 0.9 | 0.51 | 0.67 | 0.45 | met |
 | off_edge_charge, release_charge | driver.q_off_pc, q_on_pc (pC) | at most 4 | -0.09, 0.60 | -0.13, 0.81 | -0.29, 0.67 | met |
 | filter rows | filter.cdl_mhz_code0/8/15, vdl_mhz | 7 to 13 MHz, 420 to 780 MHz | 10.27, 9.36, 10.36, 578 | 8.37, 7.59, 8.41, 440 | 11.98, 10.84, 11.98, 737 | met |
-| offset spread | offset.offset_rise_mv, offset_fall_mv, 30 seeds | mean and 3 sigma within 26 mV | mean 7.16, 7.21, sigma 4.63, 4.19 | | | met |
-| damping_phase_b, loop_stability_phase_b | resonance.reduction_pct, pulses_after_stop, second phase | at least 20, at most 0 | 62.7, 0 | 58.0, 0 | 62.8, 0 | met |
+| offset spread | offset.offset_rise_mv, offset_fall_mv, 30 seeds | mean and 3 sigma within 26 mV | mean 7.27, 7.49, sigma 4.59, 4.14 | | | met |
+| damping_phase_b, loop_stability_phase_b | resonance.reduction_pct, pulses_after_stop, second phase | at least 20, at most 0 | 62.7, 0 | 57.9, 0 | 62.8, 0 | met |
 | step_recovery, step_quiet | step_40ma.segments_on_ns, late_decisions | at most 600 ns, 0 | 508.1, 0 | 517.7, 0 | 503.7, 0 | met |
-| planted_offset | planted.planted_offset_mv | -27 to -23 | -25.26 | -24.79 | -24.81 | met |
+| planted_offset | planted.planted_offset_mv | -27 to -23 | -25.24 | -24.77 | -24.87 | met |
 | vsw_3sigma, model_trip | trim_model, model | | | | | not built, pending |
 | logic_bench, logic_reset | logic | | | | | not built, pending |
 | flow_setup, flow_hold, flow_drc | flow | | | | | not built, pending |
@@ -128,20 +138,23 @@ this is pending. The seed with the largest rise-to-fall difference is seed
 12 at ss_cold (13.78 mV); the latency run at that seed is not built yet.
 
 The drawn core (`signoff run signoff/oradet_core.toml`, in the clean-clone
-run at aee4e89) has no DRC error in KLayout or Magic, matches its schematic
+run at b01838a) has no DRC error in KLayout or Magic, matches its schematic
 in netgen, and the planted missing via is caught. Its pre-trim offsets from
 the offset bench are below (rising and falling, in mV), the extracted ones
 from that run and the schematic ones from `signoff sim
-signoff/oradet_core.toml offset --schematic` of the same circuit at each
-corner. The output trims in `layout/oradet_core.tcl` are set so that
-the extracted thresholds match the schematic at tt, and they hold at that
-corner only.
+signoff/oradet_core.toml offset --schematic` of the same deck and circuit
+at each corner. The output trims in `layout/oradet_core.tcl` were set on the
+earlier, longer offset deck so that the extracted thresholds matched the
+schematic at tt (7.03 and 7.68 mV extracted against 7.06 and 7.68 mV, in the
+clean-clone run at aee4e89). On the shortened deck, which starts at the
+operating point with reset held, the two read 1.5 mV apart at tt; that is
+not traced yet, and it comes with the drawn core in every bench.
 
 | corner | extracted | schematic |
 |---|---|---|
-| tt | 7.03 / 7.68 | 7.06 / 7.68 |
-| ff_hot | -2.99 / -4.13 | 3.56 / 2.99 |
-| ss_cold | no value | 12.32 / 11.51 |
+| tt | 8.54 / 9.14 | 7.06 / 7.66 |
+| ff_hot | -3.21 / -4.21 | 0.45 / 1.10 |
+| ss_cold | no value | 12.29 / 11.49 |
 
 At ss_cold the extracted core gives no value. Its split, the stage that
 turns each VDL output into the sampler's complementary data pair, takes 590 ps from the
@@ -267,7 +280,8 @@ limit from the parameter `tmax` (20 ps whole-circuit, 10 ps core alone), and
 
 Three planted faults are `[[fault]]` entries with patches in `tests/faults/`:
 a search step one block too long (row ctrl_cases), the step resistor
-drawn at half its width (vsw row), and a missing via in the drawn core (LVS
+drawn at half its width (row step_size_rise, read at a pinned code on the
+offset deck), and a missing via in the drawn core (LVS
 of `signoff/oradet_core.toml`).
 
 ## Setting up

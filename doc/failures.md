@@ -95,6 +95,20 @@ points with the trapezoidal rule against 30881 and 1206 with Gear, in 130
 against 164 s. That clean-clone run itself took 107 minutes on eight cores
 and 748 minutes of CPU time.
 
+The clean-clone runs at 46e0288 and then, with the levers of design review
+case G1, at f5106ea and b01838a, each run alone on the machine with an empty
+HOME, took 42.1, 29.2 and 25.4 minutes on 8 cores and 305, 213.8 and 193.7
+minutes of CPU time (`.ci/run`'s own figures for `make test`). Every bench
+now starts at the operating point with reset released after six cycles, the
+step-resistor fault reads the offset deck, the planted and offset decks are
+shorter, and the band bench runs outside CI. In the run at b01838a the
+benches' runs, timed from their files with the two configurations sharing
+the eight cores, add up to 199 minutes: resonance 33.5 (six runs), sleep and
+wake 27.2, the 40 mA step 23.7, kick 23.5, latency 21.7 (eight runs), ripple
+16.8, driver 14.7, calibration 14.7, offset 8.4 (33 runs), trip 7.5, the
+extracted core's offset 3.7, planted 1.9 and the step-resistor fault's
+offset runs 1.2; the longest single run is sleep and wake at 9.9 minutes.
+
 ## Device bypass that moved the figures
 
 Device bypass (`.option bypass=1`) had been added to every whole-circuit
@@ -777,10 +791,11 @@ more vectors saved, read the reference burst at 163.5 mV p-p from the
 operating point and 212.8 mV with the earlier 5 ns ramp and 100 ns wait, and
 the burst after wake at 118.1 and 118.2 mV. At the operating point the
 logic's outputs are still low, so the release lines are low and each hold
-latch may take either state: ngspice found them set, `damp` high, and when
-reset drove the release lines high 3 ns later the segments ramped on for
-some 200 ns, so the reference burst at 9.7 ns met a partly open array that
-damped it. A real power-up holds the release lines high throughout, so every
+latch may take either state: ngspice found them set, `damp` high. The
+logic, in reset, drove the release lines high about 3 ns later, and the
+segments then ramped on through their slow sinks (the first over about 220
+ns), so the reference burst at 9.7 ns met a partly open array that damped
+it. A real power-up holds the release lines high throughout, so every
 latch is clear and every segment fully on at reset release. The hold latches
 are now cleared by an `.ic` of the operating point, beside the MSB section
 of C_CDL, in `benches/power_up.spice`, which every whole-circuit bench

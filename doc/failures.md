@@ -107,7 +107,9 @@ the eight cores, add up to 199 minutes: resonance 33.5 (six runs), sleep and
 wake 27.2, the 40 mA step 23.7, kick 23.5, latency 21.7 (eight runs), ripple
 16.8, driver 14.7, calibration 14.7, offset 8.4 (33 runs), trip 7.5, the
 extracted core's offset 3.7, planted 1.9 and the step-resistor fault's
-offset runs 1.2; the longest single run is sleep and wake at 9.9 minutes.
+offset runs 1.2; the longest single run is sleep and wake at 9.9 minutes. A
+further clean-clone run at 6bc41c6, with documents and `signoff/pending`
+changed only, took 25.6 minutes and 191.7 minutes of CPU time.
 
 ## Device bypass that moved the figures
 

@@ -1,4 +1,9 @@
 * ORADET pre-trim offset
+* Core alone at mid code with the step bypassed, from the operating point
+* with reset held, as a power-up leaves it. A slow ramp of the VDL input
+* through both samplers' thresholds gives the offset of each wave polarity,
+* signed as VDL minus CDL input. With step set, a second run with R_step in
+* reads Vsw at the pinned code and the step size as the difference.
 .include $ROOT/spice/oradet_core.spice
 
 .param v0 = {vdd - 0.004}

@@ -144,8 +144,8 @@ run at b01838a) has no DRC error in KLayout or Magic, matches its schematic
 in netgen, and the planted missing via is caught. Its pre-trim offsets from
 the offset bench are below (rising and falling, in mV), the extracted ones
 from that run and the schematic ones from `signoff sim
-signoff/oradet_core.toml offset --schematic` of the same deck and circuit
-at each corner. The output trims in `layout/oradet_core.tcl` were set on the
+signoff/oradet_core.toml offset --schematic` at each corner, run outside CI
+at 205b7e8, whose core and offset deck are those of b01838a. The output trims in `layout/oradet_core.tcl` were set on the
 earlier, longer offset deck so that the extracted thresholds matched the
 schematic at tt (7.03 and 7.68 mV extracted against 7.06 and 7.68 mV, in the
 clean-clone run at aee4e89). On the shortened deck, which starts at the

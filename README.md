@@ -46,9 +46,10 @@ Figures are from `signoff run signoff/oradet.toml` on the schematic
 with an empty HOME on 2026-12-25 at commit b01838a, with nothing else running
 on the machine. `make test` took 25.4 minutes on eight cores and 193.7
 minutes of CPU time, and both configurations ended SIGNOFF OPEN on the
-pending items alone. The same check at 6bc41c6, which changed documents and
-`signoff/pending` only, read every value the same in 25.6 minutes and 191.7
-minutes of CPU time. The binding limits are the specification's; the other
+pending items alone. The same `.ci/run` at 6bc41c6, which changed documents
+and `signoff/pending` only, and at e916ecb, which added comments to the
+offset deck, read every value the same in 25.6 and 25.8 minutes and 191.7
+and 194.4 minutes of CPU time. The binding limits are the specification's; the other
 rows are the project's own. Rows that miss are listed in `signoff/pending`
 with their reasons. The drawn core is checked in its own configuration
 (below) but is not yet what these benches simulate, so the vsw and latency

@@ -109,7 +109,8 @@ wake 27.2, the 40 mA step 23.7, kick 23.5, latency 21.7 (eight runs), ripple
 extracted core's offset 3.7, planted 1.9 and the step-resistor fault's
 offset runs 1.2; the longest single run is sleep and wake at 9.9 minutes. A
 further clean-clone run at 6bc41c6, with documents and `signoff/pending`
-changed only, took 25.6 minutes and 191.7 minutes of CPU time.
+changed only, took 25.6 minutes and 191.7 minutes of CPU time, and one at
+e916ecb, with comments added to the offset deck, 25.8 and 194.4 minutes.
 
 ## Device bypass that moved the figures
 

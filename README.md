@@ -51,9 +51,22 @@ and `signoff/pending` only, and at e916ecb, which added comments to the
 offset deck, read every value the same in 25.6 and 25.8 minutes and 191.7
 and 194.4 minutes of CPU time. The binding limits are the specification's; the other
 rows are the project's own. Rows that miss are listed in `signoff/pending`
-with their reasons. The drawn core is checked in its own configuration
-(below) but is not yet what these benches simulate, so the vsw and latency
-rows, which name the extracted sensor, are judged on the schematic.
+with their reasons.
+
+In these runs ngspice reads the net gnd inside oradet_analog as ground. The
+sensor core and its capacitors therefore sit on VSS, and Rwgnd shunts the
+footer array. With that net kept local, as the netlist means it, the damping
+reads lower (whole-circuit runs made outside the project's benches and not
+recorded in it; `doc/failures.md`, sensor ground read as ngspice's ground).
+
+The drawn core is checked in its own configuration (below) but is not yet
+what these benches simulate, so the vsw and latency rows, which name the
+extracted sensor, are judged on the schematic. With the drawn core the whole
+circuit damps far less than these figures show and draws more sensor
+current. At tt, after a long reset, the end of calibration can set DAMP once
+on a quiet rail. These statements come from whole-circuit runs with the
+drawn core that were made outside the project's benches and are not
+recorded in it.
 
 Every bench now starts at the operating point (Operation, below). Against
 the ramped start of the clean-clone run at 8bfb3f8, every calibrating bench
@@ -72,7 +85,7 @@ instead of the trip bench's Vsw.
 | damping, main_function_typical | resonance.reduction_pct (%) | at least 20 | 62.8 | 53.1 | 62.9 | met |
 | (reference) | resonance.pp_adaptive_mv / pp_forced_mv | | 93.0 / 249.7 | 106.2 / 226.2 | 95.8 / 258.3 | |
 | loop_stability | resonance.pulses_after_stop | at most 0 | 0 | 0 | 0 | met |
-| vsw | trip.vsw_error_mv | -8 to 8 | 2.21 | 0.99 | -0.33 | met on the schematic |
+| vsw | trip.vsw_error_mv | -8 to 8 | 2.21 | 0.99 | -0.33 | met on the schematic, fails on the drawn core at every corner |
 | offset_pre | trip.offset_pre_mv | reported | 6.91 | 11.65 | 2.81 | |
 | step_size_rise, step_size_fall | offset.step_rise_mv, step_fall_mv at mid code (mV) | 12 to 22.5 | 18.27, 17.03 | 15.19, 15.17 | 18.59, 19.96 | met |
 | code_centred_trip | trip.trim_code | 6 to 9 | 8 | 8 | 8 | met |
@@ -159,14 +172,28 @@ not traced yet, and it comes with the drawn core in every bench.
 | ff_hot | -3.21 / -4.21 | 0.45 / 1.10 |
 | ss_cold | no value | 12.29 / 11.49 |
 
-At ss_cold the extracted core gives no value. Its split, the stage that
-turns each VDL output into the sampler's complementary data pair, takes 590 ps from the
-line output to its rising output against 160 ps on the schematic, because
-its small devices drive their wire, while the CDL output clocks the StrongARM
-directly. That extra delay is worth over 100 mV of threshold, outside the
+At ss_cold the extracted core gives no value. At ss_cold the drawn core's
+rising latch is set from power-up, so in the whole circuit the search ends
+at code 0 and the seven dynamic segments stay off. The circuit then does not
+damp, and seven eighths of the sleep array stay off. On the offset deck,
+where the same latch is set from the start, the cause was traced to the
+drawn core's split, the stage that turns each VDL output into the sampler's
+complementary data pair: it takes 590 ps from the line output to its rising
+output against 160 ps on the schematic, because its small devices drive
+their wire, while the CDL output clocks the StrongARM directly. That extra
+delay is worth over 100 mV of threshold, outside the
 offset ramp and the trim range (offset deck cut to 90 ns at ss_cold, run on
 the extracted core and on the schematic outside signoff; `doc/failures.md`,
 extracted core at ss_cold). This is pending.
+
+At tt and ff_hot, and at ss with 1.98 V and 105 C, the drawn core
+calibrates, but its Vsw lies more than 8 mV above 20 mV. Its lines draw
+more current than the schematic's, and the step grows with that current.
+Its mid-code offsets agree with the schematic. This and the whole-circuit
+behaviour at ss_cold above come from whole-circuit runs with the drawn core
+that were made outside the project's benches and are not recorded in it
+(`doc/failures.md`, drawn core in the whole circuit). This is pending
+(`extracted_core` in `signoff/pending`).
 
 ## Blocks
 

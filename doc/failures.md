@@ -804,3 +804,47 @@ are now cleared by an `.ic` of the operating point, beside the MSB section
 of C_CDL, in `benches/power_up.spice`, which every whole-circuit bench
 includes. The same bench at ss_cold (signoff sim) then read the reference at
 222.8 mV, the burst after wake at 114.0 mV and the damping at 48.8%.
+
+## Drawn core in the whole circuit
+
+Whole-circuit runs with the extracted oradet_core in place of the schematic
+one (the specification's bench package, oradet_ctrl through d_cosim from
+reset, the benches' operating-point start), made outside the project's
+benches and not recorded in it, showed three failures that the core's own
+configuration does not see, since it reads only the mid-code offset with the
+step bypassed.
+
+At ss_cold the rising sampler's latch is set from power-up, so the search
+ends at code 0, `arm` rises at `done` and the seven dynamic segments stay off
+for the rest of the run: the circuit does not damp, and seven eighths of the
+sleep array stay off, through ripple, sleep and wake too. The offset deck
+traces the same latch to the split's delay (extracted core at ss_cold,
+above).
+
+At tt and ff_hot, and at ss with 1.98 V and 105 C, the drawn core calibrates,
+but its Vsw lies more than 8 mV above 20 mV, while its mid-code offsets agree
+with the schematic. Cause, compared at tt and code 8 with the step in and
+the 620 MHz clock: the drawn lines draw more current than the schematic's, and the step (I x R_step) and the trim
+step grow with that current.
+
+With the drawn core the whole circuit damps far less than the schematic
+does, though still inside the damping row at tt and ff_hot in those runs,
+and at tt, after a long reset, the end of calibration can set DAMP once on
+a quiet rail.
+
+Not mended yet; the benches still simulate the schematic core
+(`extracted_core` in `signoff/pending`).
+
+## Sensor ground read as ngspice's ground
+
+ngspice reads every node named gnd as node 0, inside a subcircuit too (a
+three-resistor scratch deck in ngspice 45 put a subcircuit's gnd at 0 V).
+oradet_analog names the sensor's local ground gnd: that net joins the VSSV
+pins of oradet_core and oradet_cfilt and Cwclk, and Rwgnd ties it to VSSV.
+The whole-circuit benches put VSS at node 0, so in every whole-circuit run
+the sensor sits on VSS and Rwgnd's 0.2 ohm shunts the footer array, which
+the netlist does not mean. Whole-circuit runs with only that net renamed,
+made outside the project's benches and not recorded in it, read the damping
+lower at tt and ss_cold, still inside the damping row, with no pulse after
+the burst. Not mended yet: the fix is a local name for the net, and every
+whole-circuit figure then has to be run again.

@@ -64,9 +64,9 @@ what these benches simulate, so the vsw and latency rows, which name the
 extracted sensor, are judged on the schematic. With the drawn core the whole
 circuit damps far less than these figures show and draws more sensor
 current. At tt, after a long reset, the end of calibration can set DAMP once
-on a quiet rail. These statements come from whole-circuit runs with the
-drawn core that were made outside the project's benches and are not
-recorded in it.
+on a quiet rail, and the quiet_after_done row then fails. These statements
+come from whole-circuit runs with the drawn core that were made outside the
+project's benches and are not recorded in it.
 
 Every bench now starts at the operating point (Operation, below). Against
 the ramped start of the clean-clone run at 8bfb3f8, every calibrating bench

@@ -824,13 +824,15 @@ above).
 At tt and ff_hot, and at ss with 1.98 V and 105 C, the drawn core calibrates,
 but its Vsw lies more than 8 mV above 20 mV, while its mid-code offsets agree
 with the schematic. Cause, compared at tt and code 8 with the step in and
-the 620 MHz clock: the drawn lines draw more current than the schematic's, and the step (I x R_step) and the trim
-step grow with that current.
+the 620 MHz clock: the drawn lines draw more current than the schematic's,
+and the step (I x R_step) and the trim step grow with that current.
 
 With the drawn core the whole circuit damps far less than the schematic
 does, though still inside the damping row at tt and ff_hot in those runs,
-and at tt, after a long reset, the end of calibration can set DAMP once on
-a quiet rail.
+and at tt, after a start with the supply settled and a long reset, the
+decision is high at `done` on a quiet rail, so the first DAMP event holds
+seven segments off through the whole release and the quiet_after_done row
+fails.
 
 Not mended yet; the benches still simulate the schematic core
 (`extracted_core` in `signoff/pending`).

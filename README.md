@@ -49,7 +49,11 @@ minutes of CPU time, and both configurations ended SIGNOFF OPEN on the
 pending items alone. The same `.ci/run` at 6bc41c6, which changed documents
 and `signoff/pending` only, and at e916ecb, which added comments to the
 offset deck, read every value the same in 25.6 and 25.8 minutes and 191.7
-and 194.4 minutes of CPU time. The binding limits are the specification's; the other
+and 194.4 minutes of CPU time. The latest such run, at ad08f1e, which
+changed documents and `signoff/pending` only, took 28.5 minutes on eight
+cores and 214.5 minutes of CPU time and ended SIGNOFF OPEN on the pending
+items alone in both configurations; its figures were not read, because its
+report was not kept. The binding limits are the specification's; the other
 rows are the project's own. Rows that miss are listed in `signoff/pending`
 with their reasons.
 

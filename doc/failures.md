@@ -111,6 +111,8 @@ offset runs 1.2; the longest single run is sleep and wake at 9.9 minutes. A
 further clean-clone run at 6bc41c6, with documents and `signoff/pending`
 changed only, took 25.6 minutes and 191.7 minutes of CPU time, and one at
 e916ecb, with comments added to the offset deck, 25.8 and 194.4 minutes.
+One at ad08f1e, with documents and `signoff/pending` changed only, took 28.5
+minutes and 214.5 minutes of CPU time; its runs' times were not read.
 
 ## Device bypass that moved the figures
 
